@@ -1,0 +1,47 @@
+* hoasmix conversion gain at zero IF
+
+.param lo_freq = 8.035g
+.param rf_freq = {3*lo_freq}
+.include $ROOT/benches/levels.inc
+.include $ROOT/benches/trim.inc
+.include $ROOT/benches/lo_balun.inc
+.include $ROOT/benches/rf_balun.inc
+.include $ROOT/spice/hoasmix.spice
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/replica.inc
+.options method=gear reltol=1e-3
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm) v(vdd) v(xdut.xcore.g1p) v(xdut.xcore.g2p) v(xdut.xcore.g1m) v(xdut.xcore.g2m)
+
+* small signal, two phases
+foreach phase 0 90
+  alterparam rf_phase = $phase
+  reset
+  tran 1p 12n
+  wrdata conv_ss_p{$phase}.txt v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm)
+end
+
+* keep the gates of the last run for the window
+wrdata window_conv.txt v(xdut.xcore.g1p) v(xdut.xcore.g2p) v(xdut.xcore.g1m) v(xdut.xcore.g2m) v(vdd)
+let hold_cm = (v(xdut.hp) + v(xdut.hm))/2
+meas tran hold_level avg hold_cm from=11n to=12n
+alter vreplica_source dc = $&hold_level
+dc vreplica_gate 0.2 1.2 0.004
+let replica_current = -i(vreplica_drain)
+meas dc von find v(replica_gate) when replica_current=1.54e-6
+echo "von = $&von" > von_conv.txt
+
+* large signal, four phases
+alterparam rf_dbm = -6
+foreach phase 0 45 90 135
+  alterparam rf_phase = $phase
+  reset
+  tran 1p 12n
+  wrdata conv_ls_p{$phase}.txt v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm)
+end
+.endc
+
+.end

@@ -1,0 +1,21 @@
+* hoasmix 25 MHz IF record
+
+.param lo_freq = 8.025g
+.param rf_freq = 24.1g
+.include $ROOT/benches/levels.inc
+.include $ROOT/benches/trim.inc
+.include $ROOT/benches/lo_balun.inc
+.include $ROOT/benches/rf_balun.inc
+.include $ROOT/spice/hoasmix.spice
+.include $ROOT/benches/fixture.inc
+.options method=gear reltol=1e-3
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifm) v(refp) v(refm)
+tran 1p 48n
+wrdata ifrun.txt v(ifp) v(ifm) v(refp) v(refm)
+.endc
+
+.end

@@ -1,0 +1,26 @@
+* hoasmix IF offset with no RF
+
+.param lo_freq = 8.035g
+.param rf_freq = {3*lo_freq}
+.include $ROOT/benches/levels.inc
+.include $ROOT/benches/trim.inc
+.include $ROOT/benches/lo_balun.inc
+.include $ROOT/benches/rf_balun.inc
+.include $ROOT/spice/hoasmix.spice
+.include $ROOT/benches/fixture.inc
+.options method=gear reltol=1e-3
+
+.control
+save v(ifp) v(ifm)
+alterparam rf_emf = 0
+reset
+tran 1p 10n
+
+* average over the last eight LO periods
+let if_difference = v(ifp) - v(ifm)
+meas tran offset_level avg if_difference from=9.004356n to=10n
+let offset_mv = offset_level*1000
+echo "offset_mv = $&offset_mv"
+.endc
+
+.end

@@ -1,0 +1,24 @@
+* hoasmix supply power with the LO running
+
+.param lo_freq = 8.035g
+.param rf_freq = {3*lo_freq}
+.include $ROOT/benches/levels.inc
+.include $ROOT/benches/trim.inc
+.include $ROOT/benches/lo_balun.inc
+.include $ROOT/benches/rf_balun.inc
+.include $ROOT/spice/hoasmix.spice
+.include $ROOT/benches/fixture.inc
+.options method=gear reltol=1e-3
+
+.control
+save i(vsupply) v(vdd)
+tran 1p 6n
+
+* average over the last 16 LO periods
+let supply_power = -i(vsupply)*v(supply_source)
+meas tran power_level avg supply_power from=4.008711n to=6n
+let supply_mw = power_level*1000
+echo "supply_mw = $&supply_mw"
+.endc
+
+.end

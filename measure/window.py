@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+# Conduction window of the series switch pairs
+
+import argparse
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+import waves
+from waves import MeasureError, progress
+
+
+@dataclass
+class Window:
+    main_s: float
+    second_s: float
+    t50_s: float
+    edge_s: float
+    peak_v: float
+
+
+def crossings(time, values, level, rising):
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def next_after(times, start, limit):
+    later = times[(times >= start) & (times < start + limit)]
+    if later.size == 0:
+        raise MeasureError(f"no crossing within {limit * 1e12:.4g} ps after {start * 1e9:.6g} ns")
+    return float(later[0])
+
+
+def on_intervals(time, values, level, start, stop):
+    window_time, window_values = waves.clip(time, values, start, stop)
+
+    # refine the grid so that each interval ends on its interpolated crossing
+    ups = crossings(window_time, window_values, level, True)
+    downs = crossings(window_time, window_values, level, False)
+    grid = np.unique(np.concatenate((window_time, ups, downs)))
+    trace = np.interp(grid, window_time, window_values)
+    on = trace >= level - 1e-12
+    intervals = []
+    begin = last = None
+    for moment, state in zip(grid, on):
+        if state:
+            begin = moment if begin is None else begin
+            last = moment
+        elif begin is not None:
+            intervals.append((begin, last))
+            begin = None
+    if begin is not None:
+        intervals.append((begin, last))
+    return intervals
+
+
+def edge_time(time, values, vdd, start, stop, rising):
+    low = crossings(time, values, 0.1 * vdd, rising)
+    high = crossings(time, values, 0.9 * vdd, rising)
+    first, second = (low, high) if rising else (high, low)
+    spans = []
+    for moment in first[(first >= start) & (first < stop)]:
+        later = second[second > moment]
+        if later.size:
+            spans.append(later[0] - moment)
+    if not spans:
+        raise MeasureError(f"no full {'rising' if rising else 'falling'} edge between "
+                           f"{start * 1e9:.6g} and {stop * 1e9:.6g} ns")
+
+    # 10 to 90 % stretched to the full swing of a linear ramp
+    return float(np.mean(spans)) / 0.8
+
+
+def pair_window(record, g1, g2, von, lo_period, periods, with_edges=True):
+    time = record["time"]
+    vdd = float(np.median(waves.trace(record, "vdd")))
+    first = waves.trace(record, g1)
+    second = waves.trace(record, g2)
+    lower = np.minimum(first, second)
+    stop = float(time[-1])
+    start = stop - periods * lo_period
+    if start < time[0]:
+        raise MeasureError(f"{record.path}: record is shorter than {periods} LO periods")
+
+    # each G1 rising edge opens one window, closed by the next G2 falling edge
+    rises = crossings(time, first, vdd / 2, True)
+    falls = crossings(time, second, vdd / 2, False)
+    opens = rises[(rises >= start) & (rises < stop - lo_period)]
+    if opens.size == 0:
+        raise MeasureError(f"{record.path}: {g1} never rises through half supply in the window")
+    mains, seconds, delays, peaks = [], [], [], []
+    for opening in opens:
+        period_start = opening - lo_period / 4
+        period_stop = period_start + lo_period
+        intervals = on_intervals(time, lower, von, period_start, period_stop)
+        lengths = [end - begin for begin, end in intervals]
+        main = max(lengths) if lengths else 0.0
+        mains.append(main)
+        seconds.append(sum(lengths) - main)
+        delays.append(next_after(falls, opening - lo_period / 2, lo_period) - opening)
+        peaks.append(float(np.max(waves.clip(time, lower, period_start, period_stop)[1])) - von)
+    edge = math.nan
+    if with_edges:
+        edge = max(edge_time(time, first, vdd, start, stop, True),
+                   edge_time(time, second, vdd, start, stop, False))
+    return Window(float(np.mean(mains)), float(np.max(seconds)), float(np.mean(delays)),
+                  edge, float(np.min(peaks)))
+
+
+def read_level(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: expected one line '{name} = value', found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: '{name}' is not a number: {found[0]}") from None
+
+
+def read_code(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such trim file")
+    found = re.findall(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", path.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: expected one line '.param trim_code = N'")
+    return int(found[0])
+
+
+def analyse(folder, case, lo_period, periods, gates, with_edges=True):
+    record = waves.read_wrdata(Path(folder) / f"window_{case}.txt")
+    von = read_level(Path(folder) / f"von_{case}.txt", "von")
+    plus = pair_window(record, gates[0], gates[1], von, lo_period, periods, with_edges)
+    minus = pair_window(record, gates[2], gates[3], von, lo_period, periods, with_edges)
+    progress(f"{case}: von {von:.3f} V, window P {plus.main_s * 1e12:.2f} ps, "
+             f"M {minus.main_s * 1e12:.2f} ps, t50 {plus.t50_s * 1e12:.2f} ps")
+    return record, von, plus, minus
+
+
+def chosen_figures(record, von, plus, minus):
+    return {
+        "window_ps": (plus.main_s + minus.main_s) / 2 * 1e12,
+        "window_skew_ps": (plus.main_s - minus.main_s) * 1e12,
+        "t50_ps": (plus.t50_s + minus.t50_s) / 2 * 1e12,
+        "edge_ps": max(plus.edge_s, minus.edge_s) * 1e12,
+        "second_window_ps": max(plus.second_s, minus.second_s) * 1e12,
+        "gate_peak_mv": min(plus.peak_v, minus.peak_v) * 1e3,
+        "von_v": von,
+        "von_ratio": von / float(np.median(waves.trace(record, "vdd"))),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Conduction window of the series switch pairs.")
+    parser.add_argument("rundir")
+    parser.add_argument("--lo-period", type=float, required=True, metavar="SECONDS")
+    parser.add_argument("--periods", type=int, default=4)
+    parser.add_argument("--gates", nargs=4, default=["g1p", "g2p", "g1m", "g2m"],
+                        metavar=("G1P", "G2P", "G1M", "G2M"))
+    parser.add_argument("--single", metavar="CASE", help="analyse one case run at the chosen code")
+    parser.add_argument("--codes", type=int, nargs="+", default=[0, 1, 2, 3])
+    parser.add_argument("--trim", metavar="FILE", help="file holding '.param trim_code = N'")
+    parser.add_argument("--low-case", default="lowlo", help="case run with the LO 3 dB low, at the chosen code")
+    args = parser.parse_args(argv)
+    if args.periods < 1:
+        raise MeasureError("--periods must be at least 1")
+
+    if args.single:
+        return chosen_figures(*analyse(args.rundir, args.single, args.lo_period, args.periods, args.gates))
+
+    if not args.trim:
+        raise MeasureError("--trim is needed unless --single is given")
+    chosen = read_code(args.trim)
+    if chosen not in args.codes:
+        raise MeasureError(f"chosen code {chosen} is not among the simulated codes {args.codes}")
+    if len(args.codes) < 2:
+        raise MeasureError("at least two codes are needed to judge the trim steps")
+
+    figures = {}
+    windows = {}
+    for code in args.codes:
+        result = analyse(args.rundir, f"code{code}", args.lo_period, args.periods, args.gates)
+        windows[code] = (result[2].main_s + result[3].main_s) / 2
+        figures[f"window_code{code}_ps"] = windows[code] * 1e12
+        if code == chosen:
+            figures.update(chosen_figures(*result))
+
+    # code 0 gives the widest window, so every step must narrow it
+    ordered = sorted(windows)
+    figures["code_step_min_ps"] = min(
+        (windows[low] - windows[high]) * 1e12 for low, high in zip(ordered, ordered[1:]))
+
+    # a weak LO may leave no window at all, which the swing figure then shows
+    record = waves.read_wrdata(Path(args.rundir) / f"window_{args.low_case}.txt")
+    vdd = float(np.median(waves.trace(record, "vdd")))
+    time = record["time"]
+    start = float(time[-1]) - args.periods * args.lo_period
+    if start < time[0]:
+        raise MeasureError(f"{record.path}: record is shorter than {args.periods} LO periods")
+    swings = []
+    for gate in args.gates:
+        values = waves.clip(time, waves.trace(record, gate), start, float(time[-1]))[1]
+        swings.append((values.max() - values.min()) / vdd)
+    figures["low_lo_swing"] = min(swings)
+    try:
+        _, _, plus, minus = analyse(args.rundir, args.low_case, args.lo_period, args.periods, args.gates,
+                                    with_edges=False)
+        figures["low_lo_window_ps"] = min(plus.main_s, minus.main_s) * 1e12
+    except MeasureError as error:
+        progress(f"{args.low_case}: no window forms ({error})")
+        figures["low_lo_window_ps"] = 0.0
+    return figures
+
+
+if __name__ == "__main__":
+    raise SystemExit(waves.run_script(main))

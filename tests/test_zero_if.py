@@ -1,0 +1,196 @@
+# Zero-IF phase-combined gain
+
+import math
+
+import numpy as np
+import pytest
+
+import zero_if
+from waves import MeasureError, read_wrdata
+
+LO_PERIOD = 124.455e-12
+RF = 3 / LO_PERIOD
+SPAN = 3e-9
+IF_CM = 0.55
+HOLD_CM = 0.62
+
+
+def write_phases(folder, pattern, phases, settled, vref, wrdata, timebase, seed=0,
+                 hold=True, reference=True, vref_by_phase=None):
+    for index, phase in enumerate(phases):
+        theta = math.radians(phase)
+        time = timebase(SPAN, 6000, seed=seed + index)
+
+        # Start far from the settled value, so that averaging the first periods gives a wrong answer.
+        target = settled(theta)
+        difference = target + (0.15 - target) * np.exp(-time / 0.2e-9)
+        difference += 2e-3 * np.sin(2 * math.pi * time / LO_PERIOD + 0.4)
+        difference += 1e-3 * np.cos(4 * math.pi * time / LO_PERIOD)
+        columns = {"v(ifp)": IF_CM + difference / 2, "v(ifm)": IF_CM - difference / 2}
+
+        carrier = np.cos(2 * math.pi * RF * time + theta + 0.3)
+        if hold:
+            columns["v(hp)"] = HOLD_CM + 0.02 * carrier
+            columns["v(hm)"] = HOLD_CM - 0.02 * carrier
+        if reference:
+            level = vref_by_phase[phase] if vref_by_phase else vref
+            columns["v(refp)"] = level / 2 * carrier
+            columns["v(refm)"] = -level / 2 * carrier
+        wrdata(folder / pattern.format(phase=phase), time, columns)
+
+
+def linear(amplitude, phi):
+    return lambda theta: amplitude * math.cos(theta + phi)
+
+
+def cubic(level, a1, a3, window_phase):
+    def settled(theta):
+        x = level * math.cos(theta + window_phase)
+        return a1 * x - a3 * x ** 3
+    return settled
+
+
+def test_small_signal_gain_within_0p05_db_with_common_modes(tmp_path, wrdata, timebase):
+    write_phases(tmp_path, "ss_p{phase}.txt", [0, 90], linear(0.02, 0.5), 0.05, wrdata, timebase)
+    figures = zero_if.main([str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "ss_p{phase}.txt"])
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.02 / 0.05), abs=0.05)
+    assert figures["if_cm_v"] == pytest.approx(IF_CM, abs=1e-4)
+    assert figures["hold_cm_v"] == pytest.approx(HOLD_CM, abs=1e-4)
+    assert list(figures) == ["gain_db", "rf_level_dbm", "hold_cm_v", "if_cm_v"]
+    assert figures["rf_level_dbm"] == pytest.approx(10 * math.log10(0.05 ** 2 / 200 / 1e-3), abs=0.01)
+
+
+def test_settled_if_is_signed_ifp_minus_ifm_from_last_periods(tmp_path, wrdata, timebase):
+    write_phases(tmp_path, "p{phase}.txt", [0, 90], linear(0.02, 0.5), 0.05, wrdata, timebase)
+    for phase, expected in ((0, 0.02 * math.cos(0.5)), (90, -0.02 * math.sin(0.5))):
+        record = read_wrdata(tmp_path / f"p{phase}.txt")
+        settled = zero_if.settle(record, LO_PERIOD, 8)
+        assert settled.if_v == pytest.approx(expected, abs=2e-5)
+
+        # check the first periods hold the start-up transient
+        time = record["time"]
+        early = np.mean((record["v(ifp)"] - record["v(ifm)"])[time < 8 * LO_PERIOD])
+        assert abs(early - expected) > 0.01
+
+
+def test_reference_fit_gives_load_amplitude(tmp_path, wrdata, timebase):
+    write_phases(tmp_path, "p{phase}.txt", [0], linear(0.02, 0.5), 0.05, wrdata, timebase)
+    settled = zero_if.settle(read_wrdata(tmp_path / "p0.txt"), LO_PERIOD, 8)
+    assert settled.vref_v == pytest.approx(0.05, rel=1e-4)
+
+
+@pytest.mark.parametrize("window_phase", [0.2, 1.0])
+def test_four_phases_remove_cubic_bias_that_two_phases_keep(tmp_path, wrdata, timebase, window_phase):
+    level, a1, a3 = 0.1, 0.5, 6.667
+    fundamental = a1 * level - 0.75 * a3 * level ** 3
+    expected = 20 * math.log10(fundamental / level)
+    write_phases(tmp_path, "ls_p{phase}.txt", [0, 45, 90, 135], cubic(level, a1, a3, window_phase),
+                 level, wrdata, timebase)
+    base = [str(tmp_path), "--lo-period", str(LO_PERIOD), "--large", "ls_p{phase}.txt"]
+
+    forward = zero_if.main(base + ["--large-phases", "0", "45", "90", "135"])
+    backward = zero_if.main(base + ["--large-phases", "135", "90", "45", "0"])
+    two_phase = zero_if.main(base + ["--large-phases", "0", "90"])
+
+    assert forward["gain_large_db"] == pytest.approx(expected, abs=0.02)
+    assert backward["gain_large_db"] == pytest.approx(forward["gain_large_db"], abs=1e-9)
+    assert abs(two_phase["gain_large_db"] - expected) > 0.1
+
+
+def test_quadrature_pairs_do_not_depend_on_order():
+    assert zero_if.quadrature_pairs([135, 90, 45, 0]) == [(0, 90), (45, 135)]
+    assert zero_if.quadrature_pairs([270, 0]) == [(0, 270)]
+    with pytest.raises(MeasureError, match="partner"):
+        zero_if.quadrature_pairs([0, 45])
+    with pytest.raises(MeasureError, match="pairs"):
+        zero_if.quadrature_pairs([0, 90, 180])
+
+
+def test_cli_prints_small_large_and_change(tmp_path, wrdata, timebase, script, parse_figures):
+    write_phases(tmp_path, "conv_ss_p{phase}.txt", [0, 90], linear(0.02, 0.5), 0.05, wrdata, timebase)
+    write_phases(tmp_path, "conv_ls_p{phase}.txt", [0, 45, 90, 135], linear(0.3, 0.5), 1.0,
+                 wrdata, timebase, seed=10)
+    result = script("zero_if.py", tmp_path, "--lo-period", LO_PERIOD, "--periods", 8,
+                    "--small", "conv_ss_p{phase}.txt", "--large", "conv_ls_p{phase}.txt")
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert list(figures) == ["gain_db", "rf_level_dbm", "gain_large_db", "rf_level_large_dbm",
+                             "gain_change_db", "hold_cm_v", "if_cm_v"]
+    assert float(figures["rf_level_large_dbm"]) == pytest.approx(10 * math.log10(1.0 / 200 / 1e-3), abs=0.01)
+    assert figures["gain_db"] == pytest.approx(-7.9588, abs=0.05)
+    assert figures["gain_large_db"] == pytest.approx(-10.4576, abs=0.05)
+    assert figures["gain_change_db"] == pytest.approx(
+        figures["gain_large_db"] - figures["gain_db"], abs=1e-6)
+
+
+def test_given_reference_replaces_missing_columns(tmp_path, wrdata, timebase):
+    write_phases(tmp_path, "p{phase}.txt", [0, 90], linear(0.02, 0.5), 0.05, wrdata, timebase,
+                 reference=False, hold=False)
+    base = [str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "p{phase}.txt"]
+    with pytest.raises(MeasureError, match="reference columns"):
+        zero_if.main(base)
+    figures = zero_if.main(base + ["--vref-small", "0.04"])
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.02 / 0.04), abs=0.05)
+    assert "hold_cm_v" not in figures
+
+
+def test_expression_columns_give_gain_without_if_common_mode(tmp_path, wrdata, timebase):
+    write_phases(tmp_path, "p{phase}.txt", [0, 90], linear(0.02, 0.5), 0.05, wrdata, timebase, hold=False)
+    for phase in (0, 90):
+        record = read_wrdata(tmp_path / f"p{phase}.txt")
+        wrdata(tmp_path / f"p{phase}.txt", record["time"],
+               {"v(ifp)-v(ifm)": record["v(ifp)"] - record["v(ifm)"],
+                "v(refp)-v(refm)": record["v(refp)"] - record["v(refm)"]})
+    figures = zero_if.main([str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "p{phase}.txt"])
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.02 / 0.05), abs=0.05)
+    assert list(figures) == ["gain_db", "rf_level_dbm"]
+
+
+@pytest.mark.parametrize("odd_phase", [0, 90])
+def test_reference_differing_between_phases_fails_in_either_order(tmp_path, wrdata, timebase, odd_phase):
+    levels = {0: 0.05, 90: 0.05}
+    levels[odd_phase] = 0.053
+    write_phases(tmp_path, "p{phase}.txt", [0, 90], linear(0.02, 0.5), None, wrdata, timebase,
+                 vref_by_phase=levels)
+    with pytest.raises(MeasureError, match="differs by 5.8"):
+        zero_if.main([str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "p{phase}.txt"])
+
+
+def test_record_shorter_than_window_fails(tmp_path, wrdata, timebase):
+    write_phases(tmp_path, "p{phase}.txt", [0, 90], linear(0.02, 0.5), 0.05, wrdata, timebase)
+    with pytest.raises(MeasureError, match="LO periods need"):
+        zero_if.main([str(tmp_path), "--lo-period", "0.5e-9", "--small", "p{phase}.txt"])
+
+
+def test_pattern_without_phase_field_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no {phase} field"):
+        zero_if.main([str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "p0.txt"])
+
+
+def test_cli_missing_phase_file_fails_without_figures(tmp_path, wrdata, timebase, script):
+    write_phases(tmp_path, "p{phase}.txt", [0], linear(0.02, 0.5), 0.05, wrdata, timebase)
+    result = script("zero_if.py", tmp_path, "--lo-period", LO_PERIOD, "--small", "p{phase}.txt")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "p90.txt: no such waveform file" in result.stderr
+
+
+@pytest.mark.parametrize("case", ["empty.txt", "header_only.txt", "text_in_number.txt", "nan_value.txt"])
+def test_cli_garbled_phase_file_fails_without_figures(tmp_path, cases, script, case):
+    (tmp_path / "p0.txt").write_bytes((cases / case).read_bytes())
+    (tmp_path / "p90.txt").write_bytes((cases / case).read_bytes())
+    result = script("zero_if.py", tmp_path, "--lo-period", LO_PERIOD, "--small", "p{phase}.txt")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "error: " in result.stderr and "Traceback" not in result.stderr
+
+
+def test_cli_missing_if_column_fails_without_figures(tmp_path, wrdata, timebase, script):
+    time = timebase(SPAN, 3000, seed=3)
+    for phase in (0, 90):
+        wrdata(tmp_path / f"p{phase}.txt", time, {"v(ifp)": time * 0})
+    result = script("zero_if.py", tmp_path, "--lo-period", LO_PERIOD, "--small", "p{phase}.txt",
+                    "--vref-small", 0.05)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "no column 'ifm'" in result.stderr

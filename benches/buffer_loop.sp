@@ -1,15 +1,6 @@
 * LO buffer self-bias loop stability
 
-.param vdd=1.2
-.temp 27
-.options num_threads=1 method=gear reltol=1e-4
-
-* models and cell netlist
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include $ROOT/build/lo_buffer.spice
-
+.options method=gear reltol=1e-4
 .include $ROOT/benches/lo_balun.inc
 
 * supply
@@ -21,7 +12,7 @@ rlo lo_source lo_gen 50
 xlobalun lo_gen lop lom lo_balun
 
 * M phase, the cell itself, with the delay stage load
-xbuffer_m lom outm vdd 0 lo_buffer
+xbuffer_m lom outm outp vdd 0 lo_buffer
 cwire_m outm 0 40f
 xload_mn load_m outm 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xload_mp load_m outm vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -45,6 +36,8 @@ xopen_m8 open_stage4 open_stage3 vdd vdd sg13_lv_pmos w=21u l=0.13u ng=8 m=1 as=
 xopen_m7 open_stage4 open_stage3 0 0 sg13_lv_nmos w=9u l=0.13u ng=4 m=1 as=2.385p ad=1.71p ps=15.62u pd=10.52u
 xopen_m10 outp open_stage4 vdd vdd sg13_lv_pmos w=37u l=0.13u ng=15 m=1 as=7.4p ad=7.4p ps=45.47u pd=45.47u
 xopen_m9 outp open_stage4 0 0 sg13_lv_nmos w=16u l=0.13u ng=6 m=1 as=3.84p ad=3.04p ps=24.21u pd=18.28u
+xopen_mkp outp outm vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 m=1 as=1.53p ad=1.26p ps=12.2u pd=5.06u
+xopen_mkn outp outm 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.56p ps=9.36u pd=2.56u
 cwire_p outp 0 40f
 xload_pn load_p outp 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xload_pp load_p outp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u

@@ -11,7 +11,7 @@
 .options method=gear reltol=1e-3
 
 .control
-save i(vsupply) v(vdd)
+save i(vsupply) v(supply_source)
 tran 1p 6n
 
 * average over the last 16 LO periods

@@ -15,7 +15,7 @@ save v(ifp) v(ifm) v(vdd)
 alterparam supply_start = 0
 alterparam supply_ramp = 20n
 reset
-tran 1p 300n
+tran 2p 300n
 
 * final IF common mode over the last 20 ns
 let if_common = (v(ifp) + v(ifm))/2

@@ -33,7 +33,7 @@ C {lab_pin.sym} -20 260 0 0 {name=l14 lab=in}
 C {lab_pin.sym} 20 290 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 20 260 0 1 {name=l16 lab=vss}
 T {wide, so the legs set the current} 60 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=ML0 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=ML0 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 370 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=nstarve}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=lo}
+C {ipin.sym} -400 -450 0 0 {name=p5 lab=other}
 C {opin.sym} -250 -400 0 0 {name=p2 lab=out}
 C {iopin.sym} -400 -350 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -300 0 0 {name=p4 lab=vss}
@@ -96,3 +97,15 @@ C {lab_pin.sym} 1580 100 0 0 {name=l52 sig_type=std_logic lab=stage4}
 C {lab_pin.sym} 1620 130 2 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 100 2 0 {name=l54 sig_type=std_logic lab=vss}
 T {driver for the 62 fF delay stage load} 1670 140 0 0 0.2 0.2 {}
+T {Keeper from the opposite phase} 1900 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -100 0 0 {name=MKP l=0.13u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=1.53p ad=1.26p ps=12.2u pd=5.06u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2020 -130 2 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 -100 0 0 {name=l56 sig_type=std_logic lab=other}
+C {lab_pin.sym} 2020 -70 2 0 {name=l57 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2020 -100 2 0 {name=l58 sig_type=std_logic lab=vdd}
+T {a quarter of the driver, holds out opposite to the other phase} 2070 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MKN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.56p ps=9.36u pd=2.56u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2020 70 2 0 {name=l59 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1980 100 0 0 {name=l60 sig_type=std_logic lab=other}
+C {lab_pin.sym} 2020 130 2 0 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 100 2 0 {name=l62 sig_type=std_logic lab=vss}

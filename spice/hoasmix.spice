@@ -2,9 +2,9 @@
 
 .subckt hoasmix vdd vss rfp rfm lop lom ifp ifm iref trim1 trim0
 
-* LO buffers, inverting, so lom feeds the P phase
-xbufp lom lo_p vdd vss lo_buffer
-xbufm lop lo_m vdd vss lo_buffer
+* LO buffers, inverting, so lom feeds the P phase; each holds its output opposite to the other
+xbufp lom lo_p lo_m vdd vss lo_buffer
+xbufm lop lo_m lo_p vdd vss lo_buffer
 
 * window delay stages
 xdelayp lo_p d1p d2p trim1 trim0 nstarve vdd vss delay_stage

@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = lo_buffer delay_stage mixer_core follower bias
 NETLISTS = $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists test signoff check trim clean
+.PHONY: all netlists test signoff check trim ifrun clean
 
 all: netlists
 
@@ -26,6 +26,10 @@ signoff: netlists
 
 # what CI runs after the build
 check: test signoff
+
+# 25 MHz IF record at tt, prints the conversion gain
+ifrun: netlists
+	signoff sim signoff/hoasmix.toml ifrun --corner tt
 
 trim: netlists
 	python3 measure/pick_trim.py --config signoff/hoasmix.toml --output benches/trim.inc

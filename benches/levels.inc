@@ -1,7 +1,8 @@
 * bench levels
 
-* 0 dBm LO from the 50 ohm generator
+* 0 dBm LO from the 50 ohm generator, no cycle dropped
 .param lo_emf = 0.6325
+.param lo_skip_until = 0
 
 * RF balun insertion loss into a matched 100 ohm load, from an AC run at 24.105 GHz
 .param rf_balun_loss_db = 1.02

@@ -28,8 +28,12 @@ window to 10 ps.
    stage counts equal, but the starved pull-up could not charge d2 past 0.4 V in the time the
    opposite phase stays low.
 
+4. With the keeper and the damped decoupling in place, the direct inverter was halved
+   (3.5/2 um) to slow d1 instead of loading it. G1 then no longer had a full rising edge at tt.
+
 The first cut keeps the plan's topology without a load on the direct inverter, and measures
-20.7 ps at code 3. The ``window`` row stays open with that figure.
+20.7 ps at code 3 with ``signoff sim signoff/hoasmix.toml lo_window --corner tt``. The
+``window`` row stays open with that figure.
 
 Starving legs against a long reference
 --------------------------------------
@@ -61,3 +65,13 @@ LO chain at the slow corners
 At ss_cold and ss_hot the LO buffer does not switch at all, with either LO level. A self-biased
 inverter driving its own copy has a gain of about 0.5 at 8 GHz there. The rows at those corners
 are open in signoff/pending with their figures.
+
+Slow recovery after an LO disturbance
+-------------------------------------
+
+The ``lo_divide`` bench drops every other LO cycle for the first 2 ns and dips the supply by
+about 90 mV for 100 ps at 8 ns. At tt the chains return to one window per LO period about 5 ns
+after the cycles come back and about 7 ns after the dip, because the AC-coupled self-biased
+stages restore their bias through 1.2 pF and 10 kohm. Between those times the chains toggle at
+a quarter to a half of the LO rate, and the keeper does not prevent it. The row ``no_divide``
+counts the windows from 18 to 20 ns, so it checks that the chains come back, not how fast.

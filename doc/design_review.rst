@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of hoasmix was reviewed before any design work, and a second reading of the plan
-added cases S1 to S3. Each finding is listed with the case that fails, its severity, what was
+added cases S1 to S3. The design as built (doc/architecture.rst) was reviewed again by hand
+against the specification alone, which added T1 to T3. Each finding is listed with the case that fails, its severity, what was
 done, and the test or run that covers it. Figures come from ``signoff sim signoff/hoasmix.toml
 BENCH --corner CORNER`` on the schematic unless a row says otherwise.
 
@@ -99,3 +100,24 @@ BENCH --corner CORNER`` on the schematic unless a row says otherwise.
      - The generator EMF includes the 1.02 dB balun loss, and every RF bench drives a matched
        100 ohm reference through an identical balun. Gain is referred to that reference.
      - Row ``rf_level`` (``conversion.rf_level_large_dbm`` within -6.1 to -5.9 dBm), every corner.
+   * - T1
+     - At ss_cold and ss_hot the 10 to 90 % edge of a fan-out-1 inverter is about 48 ps, so a
+       node of fan-out 2 never reaches a rail within the 62 ps half period and no window opens.
+     - high
+     - Not fixed in this cut. The LO chain needs a speed budget set at the slow corner (fan-out
+       near 1, fewer full-swing stages, short drawn wires). The rows stay open at ss.
+     - Every row at ss_cold and ss_hot, open in signoff/pending with the reason.
+   * - T2
+     - The keeper between the LO phases is a latch. It cannot rule out a divide-by-two that
+       keeps both phases complementary, and its dead band grows to 0.13 VDD at ss_cold.
+     - medium
+     - Not fixed in this cut. A forced-divide run (every other LO cycle suppressed for 2 ns,
+       then a supply dip) is needed to show the divide is absent at tt and ss_cold.
+     - None yet. Listed in signoff/pending under ``keeper_divide``.
+   * - T3
+     - The starving current sets only about 5.5 ps of the 21 ps window, so the window follows
+       inverter speed over corners (about 18 to 29 ps) while the trim spans 3.1 ps.
+     - medium
+     - Not fixed in this cut. Narrow, long legs would lower the charge that the tail node
+       shares with the starved output.
+     - Rows ``window`` and ``gain`` at every corner, and the goal ``gain_spread_db``.

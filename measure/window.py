@@ -161,6 +161,21 @@ def chosen_figures(record, von, plus, minus):
     }
 
 
+def windows_per_period(record, gates, lo_period, periods):
+    # rising edges of each G1 per LO period, the smaller of P and M
+    time = record["time"]
+    vdd = float(np.median(waves.trace(record, "vdd")))
+    stop = float(time[-1])
+    start = stop - periods * lo_period
+    if start < time[0]:
+        raise MeasureError(f"{record.path}: record is shorter than {periods} LO periods")
+    counts = []
+    for gate in (gates[0], gates[2]):
+        rises = crossings(time, waves.trace(record, gate), vdd / 2, True)
+        counts.append(np.count_nonzero((rises >= start) & (rises < stop)))
+    return min(counts) / periods
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Conduction window of the series switch pairs.")
     parser.add_argument("rundir")
@@ -169,12 +184,19 @@ def main(argv=None):
     parser.add_argument("--gates", nargs=4, default=["g1p", "g2p", "g1m", "g2m"],
                         metavar=("G1P", "G2P", "G1M", "G2M"))
     parser.add_argument("--single", metavar="CASE", help="analyse one case run at the chosen code")
+    parser.add_argument("--count", metavar="CASE", help="count the windows per LO period of one case")
     parser.add_argument("--codes", type=int, nargs="+", default=[0, 1, 2, 3])
     parser.add_argument("--trim", metavar="FILE", help="file holding '.param trim_code = N'")
     parser.add_argument("--low-case", default="lowlo", help="case run with the LO 3 dB low, at the chosen code")
     args = parser.parse_args(argv)
     if args.periods < 1:
         raise MeasureError("--periods must be at least 1")
+
+    if args.count:
+        record = waves.read_wrdata(Path(args.rundir) / f"window_{args.count}.txt")
+        rate = windows_per_period(record, args.gates, args.lo_period, args.periods)
+        progress(f"{args.count}: {rate:.3f} windows per LO period over the last {args.periods} periods")
+        return {"windows_per_period": rate}
 
     if args.single:
         return chosen_figures(*analyse(args.rundir, args.single, args.lo_period, args.periods, args.gates))

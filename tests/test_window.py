@@ -362,3 +362,31 @@ def test_cli_bad_trim_file_fails_without_figures(tmp_path, script, parse_figures
     assert result.returncode != 0
     assert parse_figures(result.stdout) == {}
     assert "expected one line '.param trim_code = N'" in result.stderr
+
+
+# window count against a divide by two
+
+def divided_columns(time, plus_every, minus_every):
+    # G1 rises once every given number of LO periods
+    columns = {}
+    for (g1, g2), every, offset in ((COLUMNS[:2], plus_every, 0.0), (COLUMNS[2:], minus_every, LO_PERIOD / 2)):
+        rises = FIRST_RISE + offset + np.arange(-1, RECORD_PERIODS + 2, every) * LO_PERIOD
+        falls = rises + LO_PERIOD / 2
+        columns[g1] = gate(time, rises, falls, EDGE, 0.0, VDD)
+        columns[g2] = gate(time, falls + 15e-12, rises + 15e-12, EDGE, 0.0, VDD)
+    return columns
+
+
+@pytest.mark.parametrize("plus_every, minus_every, rate", [(1, 1, 1.0), (2, 1, 0.5), (1, 2, 0.5)])
+def test_count_gives_windows_per_period_of_the_slower_phase(tmp_path, wrdata, timebase, plus_every, minus_every, rate):
+    time = timeline(timebase)
+    write_case(tmp_path, "divide", time, divided_columns(time, plus_every, minus_every), wrdata)
+    figures = measure(tmp_path, "--count", "divide", "--periods", 4)
+    assert figures == {"windows_per_period": pytest.approx(rate, abs=1e-9)}
+
+
+def test_count_fails_on_a_record_shorter_than_the_periods(tmp_path, wrdata, timebase):
+    time = timeline(timebase)
+    write_case(tmp_path, "divide", time, divided_columns(time, 1, 1), wrdata)
+    with pytest.raises(MeasureError, match="shorter"):
+        measure(tmp_path, "--count", "divide", "--periods", RECORD_PERIODS + 1)

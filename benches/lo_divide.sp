@@ -1,0 +1,28 @@
+* hoasmix LO chains against a forced divide by two
+
+.param lo_freq = 8.035g
+.param rf_freq = {3*lo_freq}
+.include $ROOT/benches/levels.inc
+.include $ROOT/benches/trim.inc
+.include $ROOT/benches/lo_balun.inc
+.include $ROOT/benches/rf_balun.inc
+.include $ROOT/spice/hoasmix.spice
+.include $ROOT/benches/fixture.inc
+.options method=gear reltol=1e-3
+
+* supply dip of about 90 mV for 100 ps at 8 ns
+idip vdd 0 pulse(0 40m 8n 20p 20p 100p 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.xcore.g1p) v(xdut.xcore.g2p) v(xdut.xcore.g1m) v(xdut.xcore.g2m) v(vdd)
+* every other LO cycle dropped for the first 2 ns
+alterparam rf_emf = 0
+alterparam lo_skip_until = 2n
+reset
+tran 1p 20n
+wrdata window_divide.txt v(xdut.xcore.g1p) v(xdut.xcore.g2p) v(xdut.xcore.g1m) v(xdut.xcore.g2m) v(vdd)
+.endc
+
+.end

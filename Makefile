@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = lo_buffer delay_stage mixer_core follower bias
 NETLISTS = $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists test signoff check trim ifrun clean
+.PHONY: all netlists test signoff check trim ifrun plots clean
 
 all: netlists
 
@@ -33,6 +33,10 @@ ifrun: netlists
 
 trim: netlists
 	python3 measure/pick_trim.py --config signoff/hoasmix.toml --output benches/trim.inc
+
+# datasheet plots from the last sign-off run
+plots:
+	python3 doc/plots.py build/signoff/hoasmix --output doc
 
 clean:
 	rm -rf build

@@ -111,9 +111,10 @@ BENCH --corner CORNER`` on the schematic unless a row says otherwise.
      - The keeper between the LO phases is a latch. It cannot rule out a divide-by-two that
        keeps both phases complementary, and its dead band grows to 0.13 VDD at ss_cold.
      - medium
-     - Not fixed in this cut. A forced-divide run (every other LO cycle suppressed for 2 ns,
-       then a supply dip) is needed to show the divide is absent at tt and ss_cold.
-     - None yet. Listed in signoff/pending under ``keeper_divide``.
+     - Not fixed in this cut. The ``lo_divide`` bench drops every other LO cycle for 2 ns and
+       dips the supply at 8 ns. At tt the chains toggle at a quarter to a half of the LO rate
+       for about 7 ns after the dip and then recover, so no divided state holds there.
+     - Row ``no_divide`` (``lo_divide.windows_per_period`` from 18 to 20 ns), every corner.
    * - T3
      - The starving current sets only about 5.5 ps of the 21 ps window, so the window follows
        inverter speed over corners (about 18 to 29 ps) while the trim spans 3.1 ps.

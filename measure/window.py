@@ -95,7 +95,7 @@ def pair_window(record, g1, g2, von, lo_period, periods, with_edges=True):
     falls = crossings(time, second, vdd / 2, False)
     opens = rises[(rises >= start) & (rises < stop - lo_period)]
     if opens.size == 0:
-        raise MeasureError(f"{record.path}: {g1} never rises through half supply in the window")
+        return stuck_window(record, g1, lower, von, start, stop, periods)
     mains, seconds, delays, peaks = [], [], [], []
     for opening in opens:
         period_start = opening - lo_period / 4
@@ -105,14 +105,30 @@ def pair_window(record, g1, g2, von, lo_period, periods, with_edges=True):
         main = max(lengths) if lengths else 0.0
         mains.append(main)
         seconds.append(sum(lengths) - main)
-        delays.append(next_after(falls, opening - lo_period / 2, lo_period) - opening)
         peaks.append(float(np.max(waves.clip(time, lower, period_start, period_stop)[1])) - von)
+        try:
+            delays.append(next_after(falls, opening - lo_period / 2, lo_period) - opening)
+        except MeasureError:
+            progress(f"{record.path.name}: {g2} does not fall within an LO period of {opening * 1e9:.5g} ns")
     edge = math.nan
     if with_edges:
-        edge = max(edge_time(time, first, vdd, start, stop, True),
-                   edge_time(time, second, vdd, start, stop, False))
-    return Window(float(np.mean(mains)), float(np.max(seconds)), float(np.mean(delays)),
-                  edge, float(np.min(peaks)))
+        try:
+            edge = max(edge_time(time, first, vdd, start, stop, True),
+                       edge_time(time, second, vdd, start, stop, False))
+        except MeasureError as error:
+            progress(f"{record.path.name}: edge time not measured ({error})")
+    t50 = float(np.mean(delays)) if delays else math.nan
+    return Window(float(np.mean(mains)), float(np.max(seconds)), t50, edge, float(np.min(peaks)))
+
+
+def stuck_window(record, g1, lower, von, start, stop, periods):
+    # A G1 that does not switch leaves no edge to time, so the window is the on-time per period.
+    time = record["time"]
+    intervals = on_intervals(time, lower, von, start, stop)
+    on_time = sum(end - begin for begin, end in intervals) / periods
+    peak = float(np.max(waves.clip(time, lower, start, stop)[1])) - von
+    progress(f"{record.path.name}: {g1} does not switch, window taken as the on-time per LO period")
+    return Window(on_time, 0.0, math.nan, math.nan, peak)
 
 
 def read_level(path, name):
@@ -149,7 +165,7 @@ def analyse(folder, case, lo_period, periods, gates, with_edges=True):
 
 
 def chosen_figures(record, von, plus, minus):
-    return {
+    figures = {
         "window_ps": (plus.main_s + minus.main_s) / 2 * 1e12,
         "window_skew_ps": (plus.main_s - minus.main_s) * 1e12,
         "t50_ps": (plus.t50_s + minus.t50_s) / 2 * 1e12,
@@ -159,6 +175,12 @@ def chosen_figures(record, von, plus, minus):
         "von_v": von,
         "von_ratio": von / float(np.median(waves.trace(record, "vdd"))),
     }
+
+    # gates that do not switch have no delay or edge to report
+    for name in [name for name, value in figures.items() if math.isnan(value)]:
+        progress(f"{name} not reported, a gate does not switch")
+        del figures[name]
+    return figures
 
 
 def windows_per_period(record, gates, lo_period, periods):

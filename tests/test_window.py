@@ -291,16 +291,31 @@ def test_record_shorter_than_periods_fails(tmp_path, wrdata, timebase):
         measure(tmp_path, "--single", "conv", "--periods", 7)
 
 
-def test_g1_that_never_rises_fails(tmp_path, wrdata, timebase):
+def test_g1_that_never_rises_gives_zero_window_without_delay_or_edge(tmp_path, wrdata, timebase):
     write_conv(tmp_path, wrdata, timebase, lambda columns: columns["v(xdut.xcore.g1p)"].fill(0.0))
-    with pytest.raises(MeasureError, match="xdut.xcore.g1p never rises through half supply"):
-        measure(tmp_path, "--single", "conv")
+    figures = measure(tmp_path, "--single", "conv")
+    assert "t50_ps" not in figures and "edge_ps" not in figures
+    assert figures["window_ps"] == pytest.approx(expected_window(14e-12) * 1e12 / 2, abs=0.2)
+    assert figures["window_skew_ps"] == pytest.approx(-expected_window(14e-12) * 1e12, abs=0.2)
 
 
-def test_g2_that_never_falls_fails(tmp_path, wrdata, timebase):
+def test_g2_that_never_falls_gives_the_on_time_of_g1(tmp_path, wrdata, timebase):
     write_conv(tmp_path, wrdata, timebase, lambda columns: columns["v(xdut.xcore.g2p)"].fill(VDD))
-    with pytest.raises(MeasureError, match="no crossing within 124.5 ps"):
-        measure(tmp_path, "--single", "conv")
+    figures = measure(tmp_path, "--single", "conv")
+    assert "t50_ps" not in figures
+    # G1 stays above the turn-on level for half a period less one edge fraction
+    plus = LO_PERIOD / 2 - (2 * VON / VDD - 1) * EDGE
+    assert figures["window_ps"] == pytest.approx((plus + expected_window(14e-12)) / 2 * 1e12, abs=0.3)
+
+
+def test_gates_stuck_high_conduct_for_the_whole_period(tmp_path, wrdata, timebase):
+    def stick(columns):
+        for name in COLUMNS:
+            columns[name].fill(VDD)
+    write_conv(tmp_path, wrdata, timebase, stick)
+    figures = measure(tmp_path, "--single", "conv")
+    assert figures["window_ps"] == pytest.approx(LO_PERIOD * 1e12, abs=0.1)
+    assert figures["second_window_ps"] == 0.0
 
 
 # command line

@@ -19,7 +19,7 @@ build/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no subcircuit $*"; rm -f $@; exit 1; }
 
 test: netlists
-	python3 -m pytest -q tests
+	python3 -m pytest -q tests --basetemp=build/pytest
 
 signoff: netlists
 	signoff run signoff/hoasmix.toml

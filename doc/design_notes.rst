@@ -64,7 +64,9 @@ LO chain at the slow corners
 
 At ss_cold and ss_hot the LO buffer does not switch at all, with either LO level. A self-biased
 inverter driving its own copy has a gain of about 0.5 at 8 GHz there. The rows at those corners
-are open in signoff/pending with their figures.
+are open in signoff/pending with their figures. The start-up row passes at ss_hot with 176 ns
+against 200 ns, but a run before the LO source of the benches gained its cycle-dropping term
+gave 260 ns there, so that corner has little margin while the LO chain does not switch.
 
 Slow recovery after an LO disturbance
 -------------------------------------

@@ -29,8 +29,8 @@ BENCH --corner CORNER`` on the schematic unless a row says otherwise.
      - high
      - The window is measured on the transistors as the time both gates exceed the turn-on
        level of a replica switch at the settled hold common mode. The extra stage of the
-       delayed path sets t50 near 26 ps at tt, so the window is 20.7 ps at the widest-trim
-       code 3, outside the 2 to 15 ps of the plan. The attempts are in the design notes.
+       delayed path sets t50 near 26 ps at tt, so the window is 20.7 ps at code 3, the narrowest
+       of the four, outside the 2 to 15 ps of the plan. The attempts are in the design notes.
      - Row ``window`` (2 to 15 ps) at every corner, and the ``gain`` row. Open in
        signoff/pending with the measured figure.
    * - R3

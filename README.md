@@ -43,14 +43,14 @@ Every figure comes from the schematic (no block is drawn or extracted yet), simu
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain (conversion.gain_db) | at least -12 dB | -8.59 dB | void (-38.7 dB) | void (-35.3 dB) | -6.20 dB | -6.80 dB |
-| compression (conversion.gain_change_db) | -1 to +1 dB | -0.17 dB | void (-0.08 dB) | void (-3.00 dB) | -0.10 dB | -0.11 dB |
+| gain (conversion.gain_db) | at least -12 dB | -8.59 dB | -38.7 dB | -35.3 dB | -6.20 dB | -6.80 dB |
+| compression (conversion.gain_change_db) | -1 to +1 dB | -0.17 dB | -0.08 dB | -3.00 dB | -0.10 dB | -0.11 dB |
 | main function (ifrun.gain_db) | at least -12 dB | -8.78 dB | | | | |
 | power (power.supply_mw) | at most 30 mW | 13.2 mW | | | | |
 | phase margin (follower_loop.pm_deg) | at least 50 deg | 74.9 deg | 79.0 deg | 77.9 deg | 69.7 deg | 68.9 deg |
 | LO buffer loops (buffer_loop.pm_deg, worst loop) | at least 50 deg | 72.2 deg | 67.3 deg | 70.8 deg | 75.9 deg | 81.0 deg |
 | offset (offset.offset_mv, 30 samples) | 20 mV at 3 sigma | 8.8 mV | | | | |
-| start-up (startup.settle_ns) | at most 200 ns | 147 ns | 13 ns | 260 ns | 132 ns | 138 ns |
+| start-up (startup.settle_ns) | at most 200 ns | 147 ns | 13 ns | 176 ns | 132 ns | 138 ns |
 | 0 dBm compression, stretch (compress0.gain_change_db) | -1 to +1 dB | -0.74 dB | | | | |
 | noise figure, stretch | at most 20 dB | not built | | | | |
 | model agreement | -1 to +1 dB | not built | | | | |
@@ -60,18 +60,17 @@ runs.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| conduction window (lo_window.window_ps) | 2 to 15 ps | 20.7 ps | void | void | 19.8 ps | 22.9 ps |
-| window step between codes (lo_window.code_step_min_ps) | at least 0.5 ps | 0.82 ps | void | void | 0.68 ps | 0.63 ps |
-| second window (lo_window.second_window_ps) | at most 0.1 ps | 0 ps | void | void | 0 ps | 0 ps |
-| gate swing, LO 3 dB low (lo_window.low_lo_swing) | at least 0.95 | | void | | | |
-| hold common mode (conversion.hold_cm_v) | 0.12 to 0.40 V | 0.143 V | void | void | 0.189 V | 0.181 V |
-| RF level at -6 dBm (conversion.rf_level_large_dbm) | -6.1 to -5.9 dBm | -6.01 dBm | void | void | -6.01 dBm | -6.01 dBm |
-| windows per LO period after a disturbance (lo_divide.windows_per_period) | 0.99 to 1.01 | 1.00 | | | 1.00 | 1.00 |
+| conduction window (lo_window.window_ps) | 2 to 15 ps | 20.7 ps | 0 ps | 0 ps | 19.8 ps | 22.9 ps |
+| window step between codes (lo_window.code_step_min_ps) | at least 0.5 ps | 0.82 ps | 0 ps | 0 ps | 0.68 ps | 0.63 ps |
+| second window (lo_window.second_window_ps) | at most 0.1 ps | 0 ps | 0 ps | 0 ps | 0 ps | 0 ps |
+| gate swing, LO 3 dB low (lo_window.low_lo_swing) | at least 0.95 | | 0.0001 | | | |
+| hold common mode (conversion.hold_cm_v) | 0.12 to 0.40 V | 0.143 V | 0.266 V | 0.255 V | 0.189 V | 0.181 V |
+| RF level at -6 dBm (conversion.rf_level_large_dbm) | -6.1 to -5.9 dBm | -6.01 dBm | -6.01 dBm | -6.01 dBm | -6.01 dBm | -6.01 dBm |
+| windows per LO period after a disturbance (lo_divide.windows_per_period) | 0.99 to 1.01 | 1.00 | 0 | 0.06 | 1.00 | 1.00 |
 
-"void" means that the run gave no accepted figure because the 8 GHz LO chain does not switch at
-the slow corners, so no conduction window can be measured. Where the zero-IF script still read
-a gain from that run, it is shown in parentheses. The slow-corner failure, the wide window and
-their causes are described in `doc/design_notes.rst`.
+At ss_cold and ss_hot the 8 GHz LO chain does not switch, so the gates stay at the rails, no
+window opens and the gain collapses. That failure, the wide window and their causes are
+described in `doc/design_notes.rst`, and every open row is in `signoff/pending`.
 
 The switch gates at tt and the 25 MHz IF record at tt, both from the schematic, are drawn by
 `make plots` after a sign-off run:

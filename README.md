@@ -37,9 +37,10 @@ design converts at the typical corner. The open rows are listed in `signoff/pend
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn or extracted yet), simulated by
-`signoff sim signoff/hoasmix.toml BENCH --corner CORNER` with the trim code of
-`benches/trim.inc` (code 3), and from the full `signoff run` of CI.
+Every figure comes from the schematic (no block is drawn or extracted yet), from one
+`bash .ci/run` in a clean clone, whose `signoff run signoff/hoasmix.toml` simulated each bench
+at each corner with the trim code of `benches/trim.inc` (code 3). One bench at one corner is
+rerun with `signoff sim signoff/hoasmix.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -96,8 +97,8 @@ bash .ci/run
 
 `.ci/run` installs the Python packages of `requirements.txt`, builds the netlists with
 `make netlists`, then runs `make check`, which is `python3 -m pytest -q tests` followed by
-`signoff run signoff/hoasmix.toml`, and prints `signoff/pending`. One run took CI_TIME on
-8 cores.
+`signoff run signoff/hoasmix.toml`, and prints `signoff/pending`. One run in a clean clone took
+764 s (about 13 minutes) on 8 cores, most of it in the 300 ns start-up runs.
 
 ## Tools
 

@@ -2,13 +2,7 @@
 
 .param lo_freq = 8.035g
 .param rf_freq = {3*lo_freq}
-.include $ROOT/benches/levels.inc
-.include $ROOT/benches/trim.inc
-.include $ROOT/benches/lo_balun.inc
-.include $ROOT/benches/rf_balun.inc
-.include $ROOT/spice/hoasmix.spice
-.include $ROOT/benches/fixture.inc
-.options method=gear reltol=1e-3
+.include $ROOT/benches/setup.inc
 
 .control
 set wr_singlescale

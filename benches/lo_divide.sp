@@ -2,13 +2,7 @@
 
 .param lo_freq = 8.035g
 .param rf_freq = {3*lo_freq}
-.include $ROOT/benches/levels.inc
-.include $ROOT/benches/trim.inc
-.include $ROOT/benches/lo_balun.inc
-.include $ROOT/benches/rf_balun.inc
-.include $ROOT/spice/hoasmix.spice
-.include $ROOT/benches/fixture.inc
-.options method=gear reltol=1e-3
+.include $ROOT/benches/setup.inc
 
 * supply dip of about 90 mV for 100 ps at 8 ns
 idip vdd 0 pulse(0 40m 8n 20p 20p 100p 1)

@@ -2,14 +2,8 @@
 
 .param lo_freq = 8.035g
 .param rf_freq = {3*lo_freq}
-.include $ROOT/benches/levels.inc
-.include $ROOT/benches/trim.inc
-.include $ROOT/benches/lo_balun.inc
-.include $ROOT/benches/rf_balun.inc
-.include $ROOT/spice/hoasmix.spice
-.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/setup.inc
 .include $ROOT/benches/replica.inc
-.options method=gear reltol=1e-3
 
 .control
 set wr_singlescale

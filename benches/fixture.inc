@@ -17,8 +17,8 @@ rtrim0 trim0_source trim0 1k
 
 * LO generator and balun, every other cycle dropped until lo_skip_until
 vlo lo_source 0 dc 0 sin(0 {lo_emf} {lo_freq} 0 0 0)
-blo lo_emf 0 v = v(lo_source) * (time > {lo_skip_until} ? 1 : (sin(3.14159265*{lo_freq}*time) > 0 ? 1 : 0))
-rlo lo_emf lo_gen 50
+blo lo_drive 0 v = v(lo_source) * (time > {lo_skip_until} ? 1 : (sin(3.14159265*{lo_freq}*time) > 0 ? 1 : 0))
+rlo lo_drive lo_gen 50
 xlobalun lo_gen lop lom lo_balun
 
 * RF generator and balun

@@ -39,6 +39,19 @@ def next_after(times, start, limit):
     return float(later[0])
 
 
+def supply(record):
+    return float(np.median(waves.trace(record, "vdd")))
+
+
+def last_periods(record, lo_period, periods):
+    # span of the last whole LO periods of a record
+    stop = float(record["time"][-1])
+    start = stop - periods * lo_period
+    if start < record["time"][0]:
+        raise MeasureError(f"{record.path}: record is shorter than {periods} LO periods")
+    return start, stop
+
+
 def on_intervals(time, values, level, start, stop):
     window_time, window_values = waves.clip(time, values, start, stop)
 
@@ -81,14 +94,11 @@ def edge_time(time, values, vdd, start, stop, rising):
 
 def pair_window(record, g1, g2, von, lo_period, periods, with_edges=True):
     time = record["time"]
-    vdd = float(np.median(waves.trace(record, "vdd")))
+    vdd = supply(record)
     first = waves.trace(record, g1)
     second = waves.trace(record, g2)
     lower = np.minimum(first, second)
-    stop = float(time[-1])
-    start = stop - periods * lo_period
-    if start < time[0]:
-        raise MeasureError(f"{record.path}: record is shorter than {periods} LO periods")
+    start, stop = last_periods(record, lo_period, periods)
 
     # each G1 rising edge opens one window, closed by the next G2 falling edge
     rises = crossings(time, first, vdd / 2, True)
@@ -173,7 +183,7 @@ def chosen_figures(record, von, plus, minus):
         "second_window_ps": max(plus.second_s, minus.second_s) * 1e12,
         "gate_peak_mv": min(plus.peak_v, minus.peak_v) * 1e3,
         "von_v": von,
-        "von_ratio": von / float(np.median(waves.trace(record, "vdd"))),
+        "von_ratio": von / supply(record),
     }
 
     # gates that do not switch have no delay or edge to report
@@ -186,11 +196,8 @@ def chosen_figures(record, von, plus, minus):
 def windows_per_period(record, gates, lo_period, periods):
     # rising edges of each G1 per LO period, the smaller of P and M
     time = record["time"]
-    vdd = float(np.median(waves.trace(record, "vdd")))
-    stop = float(time[-1])
-    start = stop - periods * lo_period
-    if start < time[0]:
-        raise MeasureError(f"{record.path}: record is shorter than {periods} LO periods")
+    vdd = supply(record)
+    start, stop = last_periods(record, lo_period, periods)
     counts = []
     for gate in (gates[0], gates[2]):
         rises = crossings(time, waves.trace(record, gate), vdd / 2, True)
@@ -247,14 +254,11 @@ def main(argv=None):
 
     # a weak LO may leave no window at all, which the swing figure then shows
     record = waves.read_wrdata(Path(args.rundir) / f"window_{args.low_case}.txt")
-    vdd = float(np.median(waves.trace(record, "vdd")))
-    time = record["time"]
-    start = float(time[-1]) - args.periods * args.lo_period
-    if start < time[0]:
-        raise MeasureError(f"{record.path}: record is shorter than {args.periods} LO periods")
+    vdd = supply(record)
+    start, stop = last_periods(record, args.lo_period, args.periods)
     swings = []
     for gate in args.gates:
-        values = waves.clip(time, waves.trace(record, gate), start, float(time[-1]))[1]
+        values = waves.clip(record["time"], waves.trace(record, gate), start, stop)[1]
         swings.append((values.max() - values.min()) / vdd)
     figures["low_lo_swing"] = min(swings)
     try:

@@ -39,6 +39,10 @@ about 6 ohm.
 Departures from the plan
 ------------------------
 
+The figures below are schematic results at tt. The gate edges, t50 and windows come from the
+``lo_window`` bench of ``signoff sim signoff/hoasmix.toml lo_window --corner tt``. The inverter
+delays come from stand-alone ngspice decks of inverter chains.
+
 * The plan asked for last-driver edges of 25 ps at tt. A fan-out-1 inverter here has 30 ps from
   10 to 90 %, so the gate edges are about 32 ps (0 to 100 %) at tt.
 * The extra stage of the delayed path makes t50 at least one inverter delay, about 26 ps at tt

@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each note records a design failure met while building the first transistor cut, its cause and
-the fix. Figures are from ngspice on the schematic at tt unless a note says otherwise.
+the fix. Figures are from schematic-level ngspice runs at tt. Where a note names a bench, the
+figure comes from ``signoff sim signoff/hoasmix.toml BENCH --corner tt``. The other figures come
+from stand-alone ngspice decks of the cells and their loads, which are not kept in the project.
 
 Gate edges slower than planned
 ------------------------------

@@ -98,7 +98,7 @@ bash .ci/run
 `.ci/run` installs the Python packages of `requirements.txt`, builds the netlists with
 `make netlists`, then runs `make check`, which is `python3 -m pytest -q tests` followed by
 `signoff run signoff/hoasmix.toml`, and prints `signoff/pending`. One run in a clean clone took
-782 s (about 13 minutes) on 8 cores, most of it in the 300 ns start-up runs.
+764 s (about 13 minutes) on 8 cores, most of it in the 300 ns start-up runs.
 
 ## Tools
 

@@ -3,10 +3,10 @@
 PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS = lo_buffer delay_stage mixer_core follower bias
+CELLS = lo_buffer delay_stage mixer_core gate_bias follower bias
 NETLISTS = $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists test signoff check trim ifrun plots clean
+.PHONY: all netlists test signoff check trim ifrun plots layout crossed clean
 
 all: netlists
 
@@ -21,22 +21,40 @@ build/%.spice: cells/%.sch cells/%.sym
 test: netlists
 	python3 -m pytest -q tests --basetemp=build/pytest
 
-signoff: netlists
-	signoff run signoff/hoasmix.toml
+# The two configurations run side by side to keep CI near 30 minutes; the core's report
+# follows the top level's, and either verdict failing fails the target.
+signoff: netlists layout
+	@mkdir -p build
+	signoff run signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/hoasmix.toml; top=$$?; \
+	wait $$core; drawn=$$?; \
+	cat build/core_signoff.log; \
+	test $$top -eq 0 && test $$drawn -eq 0
 
 # what CI runs after the build
 check: test signoff
 
 # 25 MHz IF record at tt, prints the conversion gain
-ifrun: netlists
+ifrun: netlists layout
 	signoff sim signoff/hoasmix.toml ifrun --corner tt
 
-trim: netlists
-	python3 measure/pick_trim.py --config signoff/hoasmix.toml --output benches/trim.inc
+trim: netlists layout
+	python3 measure/pick_trim.py --config signoff/hoasmix.toml --target-ps 12 --output benches/trim.inc
 
 # datasheet plots from the last sign-off run
 plots:
 	python3 doc/plots.py build/signoff/hoasmix --output doc
 
+# Magic draws the switch core from its script into build/
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mixer_core.tcl < /dev/null
+
 clean:
 	rm -rf build
+
+# shortest bench of each block at the crossed corners
+crossed: netlists layout
+	for bench in buffer_loop follower_loop gate_bias_loop lo_window conversion; do \
+	  signoff sim benches/crossed_corners.toml $$bench || exit 1; \
+	done

@@ -8,7 +8,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm) v(vdd) v(xdut.xcore.g1p) v(xdut.xcore.g2p) v(xdut.xcore.g1m) v(xdut.xcore.g2m)
+save v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm) v(xdut.vcm) v(vdd) v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m)
 
 * small signal, two phases
 foreach phase 0 90
@@ -19,9 +19,13 @@ foreach phase 0 90
 end
 
 * keep the gates of the last run for the window
-wrdata window_conv.txt v(xdut.xcore.g1p) v(xdut.xcore.g2p) v(xdut.xcore.g1m) v(xdut.xcore.g2m) v(vdd)
+wrdata window_conv.txt v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m) v(vdd)
 let hold_cm = (v(xdut.hp) + v(xdut.hm))/2
 meas tran hold_level avg hold_cm from=11n to=12n
+meas tran vcm_level avg v(xdut.vcm) from=11n to=12n
+let hold_offset_mv = 1000*(vcm_level - hold_level)
+echo "vcm_v = $&vcm_level"
+echo "hold_offset_mv = $&hold_offset_mv"
 alter vreplica_source dc = $&hold_level
 dc vreplica_gate 0.2 1.2 0.004
 let replica_current = -i(vreplica_drain)

@@ -38,5 +38,5 @@ xdut vdd 0 rfp rfm lop lom ifp ifm iref trim1 trim0 hoasmix
 cifp ifp 0 2p
 cifm ifm 0 2p
 
-* start the floating hold nodes near their working level
-.ic v(xdut.hp)={0.25*vdd} v(xdut.hm)={0.25*vdd}
+* start the floating hold nodes near the level the windows give them
+.ic v(xdut.hp)={0.12*vdd} v(xdut.hm)={0.12*vdd}

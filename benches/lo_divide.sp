@@ -10,13 +10,13 @@ idip vdd 0 pulse(0 40m 8n 20p 20p 100p 1)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xcore.g1p) v(xdut.xcore.g2p) v(xdut.xcore.g1m) v(xdut.xcore.g2m) v(vdd)
+save v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m) v(vdd)
 * every other LO cycle dropped for the first 2 ns
 alterparam rf_emf = 0
 alterparam lo_skip_until = 2n
 reset
 tran 1p 20n
-wrdata window_divide.txt v(xdut.xcore.g1p) v(xdut.xcore.g2p) v(xdut.xcore.g1m) v(xdut.xcore.g2m) v(vdd)
+wrdata window_divide.txt v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m) v(vdd)
 .endc
 
 .end

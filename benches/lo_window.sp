@@ -8,7 +8,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.hp) v(xdut.hm) v(vdd) v(xdut.xcore.g1p) v(xdut.xcore.g2p) v(xdut.xcore.g1m) v(xdut.xcore.g2m)
+save v(xdut.hp) v(xdut.hm) v(vdd) v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m)
 alterparam rf_emf = 0
 
 * chosen code with the LO 3 dB low, then every trim code
@@ -37,12 +37,12 @@ foreach code 4 0 1 2 3
     alterparam trim0_level = 1
   end
   reset
-  tran 1p 6n
-  wrdata window_{$case}.txt v(xdut.xcore.g1p) v(xdut.xcore.g2p) v(xdut.xcore.g1m) v(xdut.xcore.g2m) v(vdd)
+  tran 1p 12n
+  wrdata window_{$case}.txt v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m) v(vdd)
 
-  * turn-on level at the settled hold common mode
+  * turn-on level at the settled hold common mode, as in the conversion bench
   let hold_cm = (v(xdut.hp) + v(xdut.hm))/2
-  meas tran hold_level avg hold_cm from=5n to=6n
+  meas tran hold_level avg hold_cm from=11n to=12n
   alter vreplica_source dc = $&hold_level
   dc vreplica_gate 0.2 1.2 0.004
   let replica_current = -i(vreplica_drain)

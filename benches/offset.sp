@@ -8,11 +8,11 @@
 save v(ifp) v(ifm)
 alterparam rf_emf = 0
 reset
-tran 1p 10n
+tran 1p 16n
 
-* average over the last eight LO periods
+* average over the last 16 LO periods, after the hold difference has settled
 let if_difference = v(ifp) - v(ifm)
-meas tran offset_level avg if_difference from=9.004356n to=10n
+meas tran offset_level avg if_difference from=14.008711n to=16n
 let offset_mv = offset_level*1000
 echo "offset_mv = $&offset_mv"
 .endc

@@ -5,7 +5,9 @@
 .include $ROOT/benches/setup.inc
 
 .control
-save v(ifp) v(ifm) v(vdd)
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifm) v(vdd) v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m)
 alterparam supply_start = 0
 alterparam supply_ramp = 20n
 reset
@@ -23,6 +25,9 @@ let supply_90 = 0.9*supply_final
 meas tran supply_up when v(vdd)=$&supply_90 rise=1
 let settle_ns = (last_excursion - supply_up)*1e9
 echo "settle_ns = $&settle_ns"
+
+* keep the gates for the window count at the end
+wrdata window_startup.txt v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m) v(vdd)
 .endc
 
 .end

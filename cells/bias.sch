@@ -39,15 +39,15 @@ C {lab_pin.sym} 120 -310 0 1 {name=l13 lab=pbias}
 C {lab_pin.sym} 120 -340 0 1 {name=l14 lab=vdd}
 T {follower mirror unit, 50 uA} 160 -390 0 0 0.2 0.2 {}
 T {Common mode} 500 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 600 -340 0 0 {name=R1 w=1e-6 l=69.545e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -340 0 0 {name=R1 w=1e-6 l=44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -370 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 600 -310 0 1 {name=l16 lab=vcm}
-T {about 17.8 kohm} 660 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R2 w=1e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 11.4 kohm} 660 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R2 w=2e-6 l=14.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 1 {name=l17 lab=vcm}
 C {lab_pin.sym} 600 -170 0 1 {name=l18 lab=vss}
-T {about 5.9 kohm} 660 -250 0 0 0.2 0.2 {}
-T {vcm = 0.25 vdd at 50 uA. Keep l(R1) = 3 l(R2) + 0.545 um. The extra length makes up for the contact heads, which R1 has once and three R2 would have three times. Change only the two lengths to move the ratio.} 500 -120 0 0 0.2 0.2 {}
+T {about 1.9 kohm, wide for the termination current} 660 -250 0 0 0.2 0.2 {}
+T {vcm is about 0.17 V at 90 uA} 500 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CD model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l19 lab=vcm}
 C {lab_pin.sym} 600 30 0 1 {name=l20 lab=vss}
@@ -68,10 +68,10 @@ C {lab_pin.sym} 280 -340 0 0 {name=l26 lab=pbias}
 C {lab_pin.sym} 320 -310 0 1 {name=l27 lab=nstarve}
 C {lab_pin.sym} 320 -340 0 1 {name=l28 lab=vdd}
 T {matches MP3, 50 uA to the starving diode} 360 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=MN5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 -190 0 1 {name=l29 lab=nstarve}
 C {lab_pin.sym} 280 -160 0 0 {name=l30 lab=nstarve}
 C {lab_pin.sym} 320 -130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 320 -160 0 1 {name=l32 lab=vss}
-T {short unit for the starving legs} 360 -210 0 0 0.2 0.2 {}
+T {unit for the 0.26 um starving devices} 360 -210 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 0 80 0 {}
-L 4 -80 220 80 220 {}
-L 4 -80 0 -80 220 {}
-L 4 80 0 80 220 {}
+L 4 -80 300 80 300 {}
+L 4 -80 0 -80 300 {}
+L 4 80 0 80 300 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=d1p dir=in}
 L 4 -100 20 -80 20 {}
 T {d1p} -75 14 0 0 0.15 0.15 {}
@@ -23,23 +23,35 @@ T {d1m} -75 54 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=d2m dir=in}
 L 4 -100 80 -80 80 {}
 T {d2m} -75 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=rfp dir=inout}
+B 5 -82.5 97.5 -77.5 102.5 {name=g1p dir=inout}
 L 4 -100 100 -80 100 {}
-T {rfp} -75 94 0 0 0.15 0.15 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=rfm dir=inout}
+T {g1p} -75 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=g2p dir=inout}
 L 4 -100 120 -80 120 {}
-T {rfm} -75 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=hp dir=inout}
+T {g2p} -75 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=g1m dir=inout}
 L 4 -100 140 -80 140 {}
-T {hp} -75 134 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=hm dir=inout}
+T {g1m} -75 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=g2m dir=inout}
 L 4 -100 160 -80 160 {}
-T {hm} -75 154 0 0 0.15 0.15 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=vdd dir=inout}
+T {g2m} -75 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=rfp dir=inout}
 L 4 -100 180 -80 180 {}
-T {vdd} -75 174 0 0 0.15 0.15 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=vss dir=inout}
+T {rfp} -75 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=rfm dir=inout}
 L 4 -100 200 -80 200 {}
-T {vss} -75 194 0 0 0.15 0.15 {}
+T {rfm} -75 194 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=hp dir=inout}
+L 4 -100 220 -80 220 {}
+T {hp} -75 214 0 0 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=hm dir=inout}
+L 4 -100 240 -80 240 {}
+T {hm} -75 234 0 0 0.15 0.15 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=vdd dir=inout}
+L 4 -100 260 -80 260 {}
+T {vdd} -75 254 0 0 0.15 0.15 {}
+B 5 -82.5 277.5 -77.5 282.5 {name=vss dir=inout}
+L 4 -100 280 -80 280 {}
+T {vss} -75 274 0 0 0.15 0.15 {}
 T {@symname} -40 -20 0 0 0.25 0.25 {}
-T {@name} -40 225 0 0 0.2 0.2 {}
+T {@name} -40 305 0 0 0.2 0.2 {}

@@ -6,52 +6,90 @@ converts 24.0 to 24.25 GHz RF with the third harmonic of a 7.99 to 8.08 GHz LO i
 IF, from one 1.08 to 1.32 V supply at -40 to 125 C. Each of the four paths is two series nMOS
 switches, G2 on the RF side and G1 on the hold side, and conducts only while both gates are
 above the switch turn-on level. This page describes the design as it stands and where it
-departs from the original plan.
+departs from the plan.
 
-Signal path
------------
+LO path
+-------
 
-The LO arrives from a 0 dBm, 50 ohm generator through a bench balun. Each LO pin is terminated
-in 50 ohm to an on-chip AC ground and feeds its own ``lo_buffer``: two AC-coupled inverters,
-each self-biased by a feedback resistor, then three tapered inverters. The buffer inverts, so
-lom feeds the P phase ``lo_p`` and lop feeds ``lo_m``. A keeper inverter of a quarter of the
-output driver, driven from the opposite phase, holds each buffer output complementary to the
-other.
+Every switch gate is three inverting stages from its LO pin: the self-biased ``lo_buffer``,
+one inverter of the ``delay_stage`` and the last driver in ``mixer_core``. The LO pins are not
+terminated. Each pin has a 20 kohm rhigh to ground for its DC level and couples through
+0.3 pF into one inverter (n 4.6 um, p 10.12 um) self-biased by 20 kohm, so ``la`` follows lop
+and ``lb`` follows lom. Each buffer drives two inverters of half its size, a fan-out of 1. The
+bench balun is 1:2, so the open pins see about 0.55 V per side from the 0 dBm, 50 ohm
+generator.
 
-Each phase drives one ``delay_stage``. The direct path is one inverter to d1. The delayed path
-is an inverter whose pull-down is starved by binary nMOS legs (base 16 um, then 3 and 6 um
-switched by trim0 and trim1), then one inverter to d2. The ``mixer_core`` holds four inverting
-last drivers, so G1 = LO delayed and G2 = NOT LO delayed further, and the window runs from the
-rising edge of G1 to the starved falling edge of G2. Both edges come from the rising edge of
-the same phase.
+Each ``delay_stage`` has a plain inverter (n 2.3 um, p 5.06 um) fed from the opposite phase,
+which drives d1, and a starved inverter of the same size fed from its own phase, which drives
+d2. The pull-down of the starved inverter is a 12/0.26 um nMOS mirrored from the 50 uA
+reference. Its pull-up is a 17.6/0.26 um pMOS with legs of a quarter and a half of that, which
+trim0 and trim1 switch on. Code 0 gives the least pull-up current and the widest window, and
+``make trim`` chose code 3 at tt.
+
+The last drivers (n 2.3 um, p 5.06 um) drive their gate buses through 40 fF cap_cmim coupling
+capacitors. Each bus carries two 2/0.13 um switch gates. The DC level of each bus comes from
+``gate_bias`` through 20 kohm rhigh.
+
+Gate bias
+---------
+
+Four copies of the switch in parallel, diode-connected and fed 54 uA, give level1 for the G1
+buses. A 0.37 kohm rppd above them gives level2, 20 mV higher, for the G2 buses. The source of
+the replica is held at the hold common mode by a servo: a pMOS pair compares it with the
+average of hp and hm (two half-size input devices on the hold nodes) and drives a 40 um nMOS
+sink. An 8 kohm resistor from the replica source to ground sets the second pole of the loop,
+and 1.5 pF at the sink gate the first. The gate levels then follow the turn-on level of the
+switches at the level their sources really sit at, which is below vcm by 0 to 160 mV over the
+corners.
+
+Switch core and hold nodes
+--------------------------
 
 Path A (rfp to hp) and B (rfm to hm) close in the P window, C (rfm to hp) and D (rfp to hm) in
-the M window. The switches are 2/0.13 um, the hold-side dummies 1/0.13 um, driven by the
-complementary phase d1. Hold capacitors are 0.3 pF cap_cmim. A two-stage Miller follower with a
-pMOS input pair buffers each hold node into 2 pF.
+the M window. There are no dummies. The hold capacitors are 0.1 pF cap_cmim. The RF pins are
+terminated in 50 ohm rppd to vcm, and an rppd divider of about 90 uA with 10 pF of decoupling
+sets vcm to about 0.14 VDD (0.15 to 0.19 V).
 
-The ``bias`` cell sinks iref into a long nMOS diode that feeds a pMOS diode for the followers
-(``pbias``) and a short nMOS diode for the starving legs (``nstarve``), both at 50 uA. An rppd
-divider sets vcm to a quarter of VDD with 10 pF of decoupling, and holds the 50 ohm RF
-terminations. The top level adds 22 pF of supply decoupling and a second 22 pF in series with
-about 6 ohm.
+The polarity is as planned. G1P is lom inverted three times and so follows lop. G2P is lop
+inverted three times. The P window opens on the rising edge of G1P and closes on the falling
+edge of G2P, which follows the rising output of the starved inverter. The M phase is the mirror
+image, half an LO period later.
+
+The core is drawn by layout/mixer_core.tcl (33.0 by 14.4 um). Each series pair is one diffusion
+strip, the four strips sit in a mirrored row with P on the left and M on the right, and each
+driver and its coupling capacitor sit beside the bus they drive. The benches of
+signoff/hoasmix.toml simulate its capacitance-only extraction.
+
+IF follower
+-----------
+
+Each hold node drives a pMOS source follower (60/0.5 um, bulk on its source, 75 uA) that
+shifts the level up by about 0.48 V, then a two-stage Miller op-amp with an nMOS input pair,
+wired as a unity-gain buffer into 2 pF. The IF output common mode is the hold common mode
+plus the shift. Its input range is -0.05 to 0.30 V at every corner.
+
+Bias
+----
+
+The ``bias`` cell sinks iref into a long nMOS diode that feeds the follower line ``pbias`` and
+a 2/0.26 um nMOS diode ``nstarve`` at 50 uA. Each delay stage and ``gate_bias`` mirror
+``nstarve`` locally. The top level adds 22 pF of supply decoupling and a second 22 pF in series
+with about 6 ohm.
 
 Departures from the plan
 ------------------------
 
-The figures below are schematic results at tt. The gate edges, t50 and windows come from the
-``lo_window`` bench of ``signoff sim signoff/hoasmix.toml lo_window --corner tt``. The inverter
-delays come from stand-alone ngspice decks of inverter chains.
-
-* The plan asked for last-driver edges of 25 ps at tt. A fan-out-1 inverter here has 30 ps from
-  10 to 90 %, so the gate edges are about 32 ps (0 to 100 %) at tt.
-* The extra stage of the delayed path makes t50 at least one inverter delay, about 26 ps at tt
-  with all trim legs on. A fixed load on the direct inverter cannot make up for it at 8 GHz, and
-  a pass gate in the direct path and a delayed path taken from the opposite phase both failed
-  to swing the gates at 8 GHz. The measured window at tt is 20.7 to 23.8 ps over the codes.
-* The switches use the minimum length. The window then depends on a turn-on level near
-  0.61 VDD at tt, which narrows it by about 5 ps compared with a longer switch.
-* The keeper between the LO phases and the damped decoupling branch were added because the LO
-  chains otherwise fall into dividing by two at 8 GHz after the bond-wire resonance rings.
-* At ss_cold and ss_hot a fan-out-1 inverter delay is 42 ps against a 62 ps half period, and
-  the LO chain does not switch.
+* vcm is about 0.17 V at 1.2 V instead of 0 to 0.1 V. The gate buses are AC-coupled and follow
+  the replica, so the source level no longer sets the gate overdrive, and the higher level
+  keeps the hold common mode where the servo sink works.
+* The gate levels are referred to the hold common mode, not to vcm, because the switches leave
+  charge on the hold nodes that pulls them below vcm by up to 160 mV at the fast corners.
+* G2's level is 20 mV above G1's instead of 40 mV, and the starving legs are the wide devices
+  of the probe. Larger offsets and narrow starving devices both made the slow corners worse.
+* The hold capacitors are 0.1 pF instead of 0.25 to 0.5 pF, so that the weak windows of the
+  slow corners move the hold nodes faster.
+* The hold-side dummies were removed, because they did not move the hold common mode.
+* The trim target at tt is 12 ps instead of 10 ps, the centre of the windows seen over the
+  corners.
+* The gain and compression rows still miss at ss_cold and ss_hot. The attempts are in
+  doc/design_notes.rst.

@@ -1,81 +1,211 @@
 Design notes
 ============
 
-Each note records a design failure met while building the first transistor cut, its cause and
-the fix. Figures are from schematic-level ngspice runs at tt. Where a note names a bench, the
-figure comes from ``signoff sim signoff/hoasmix.toml BENCH --corner tt``. The other figures come
-from stand-alone ngspice decks of the cells and their loads, which are not kept in the project.
+Each note records a design failure, its cause and the fix, or the attempts made where no fix
+was found. Where a note names a bench, the figure comes from ``signoff sim
+signoff/hoasmix.toml BENCH`` at the corner named. Figures marked "LO path deck" come from a
+stand-alone ngspice deck of the cells of ``build/`` with the bench balun and fixture, a 16 ns
+transient at trim code 1, which is not kept in the project. All figures are from the
+schematic unless a note says that the extracted core was used.
 
-Gate edges slower than planned
-------------------------------
+First cut
+---------
 
-The plan budgeted 25 ps (0 to 100 %) for the last-driver edges at tt. A chain of fan-out-1
-inverters in the kit's PSP models gives 25 ps of delay and 30 to 37 ps from 10 to 90 % at tt,
-and 42 ps of delay at ss_cold. The last drivers were sized for a fan-out below 2 into the
-switch gates, which gives 32 ps at tt. The window budget uses the measured edge.
+The first transistor cut had seven inverting stages from the LO pin to G1 and eight to G2,
+50 ohm LO terminations, a keeper between the LO phases and vcm at a quarter of VDD. It
+converted at tt (-8.59 dB) but the LO chain did not toggle at ss_cold and ss_hot, and the
+window was 20.7 ps at tt because the extra stage of the delayed path set t50 near 26 ps. Four
+attempts at that window (a fixed load, a pass gate, an opposite-phase starved pull-up and a
+halved direct inverter) are kept in the history of this file. The cut was replaced by the
+three-stage path below.
 
-Window set by an extra stage
-----------------------------
+Three-stage LO path
+-------------------
 
-With the delayed path one stage longer than the direct path, t50 is never shorter than one
-inverter delay, about 26 ps at tt with every trim leg on. Three attempts were made to bring the
-window to 10 ps.
+The path now has one self-biased buffer, one inverter of the delay stage and the last driver
+between each LO pin and each gate, with open LO pins behind a 1:2 bench balun. The gate buses
+are AC-coupled and biased from a replica of the switch. The keeper and the divide-by-two it was
+added for are gone, because a single self-biased stage has no second state.
 
-1. A fixed load on the direct inverter (20 to 40 fF) slowed d1 so much that it no longer
-   reached the rails within the 62 ps half period.
-2. A pass gate ahead of the direct inverter matched the stage count and gave 11.2, 7.1, 2.8 and
-   0.4 ps for codes 0 to 3 with ideal 30 ps LO edges, but with the real LO buffer the pass-gate
-   node swung only 0.2 to 0.9 V and the gates stopped toggling.
-3. A delayed path taken from the opposite LO phase through a pull-up-starved inverter kept the
-   stage counts equal, but the starved pull-up could not charge d2 past 0.4 V in the time the
-   opposite phase stays low.
+Starved stage that does not starve
+----------------------------------
 
-4. With the keeper and the damped decoupling in place, the direct inverter was halved
-   (3.5/2 um) to slow d1 instead of loading it. G1 then no longer had a full rising edge at tt.
+With the starving devices sized as the probe of the plan (a 4.4/0.26 um pMOS diode at 50 uA
+mirrored into 17.6 to 35 um) the starved inverter was as fast as the plain one at every
+corner. The edge-by-edge delays in the LO path deck were 27.1 and 25.8 ps at tt and 34.8 and
+34.3 ps at ss_cold. The wide starving devices leave a large capacitance on the starved node,
+which supplies the first part of each edge. Narrow starving devices (a quarter and an eighth of
+the width) did starve, but G2 then swung only 0.51 to 0.62 V at ss_hot and the window reached
+25 to 27 ps at ff_cold, because a fixed current delays most where the plain inverter is
+fastest. The stage is kept with the wide devices, and the trim still moves the window by 1.2 to
+1.5 ps a code at tt (``lo_window`` at tt, extracted core).
 
-The first cut keeps the plan's topology without a load on the direct inverter, and measures
-20.7 ps at code 3 with ``signoff sim signoff/hoasmix.toml lo_window --corner tt``. The
-``window`` row stays open with that figure.
-
-Starving legs against a long reference
---------------------------------------
-
-The reference diode of the bias cell is 10/2 um. Mirrored into 0.13 um starving legs it gave a
-poorly defined current that did not track over corners. The bias cell now feeds a 1/0.13 um
-diode at 50 uA (``nstarve``), which the legs match in length.
-
-LO chain dividing by two
-------------------------
-
-With the 1 nH bond wire of the bench and 22 pF of bare decoupling, the supply rings near 1 GHz
-for tens of nanoseconds. The LO buffers then settled into toggling at half the LO rate, which
-an ideal supply did not show. Two changes fixed it at tt: a second 22 pF decoupling branch in
-series with about 6 ohm damps the ring, and a keeper inverter driven from the opposite phase
-holds the two buffer outputs complementary. Both chains now toggle at the LO rate from about
-3 ns after the start.
-
-Floating hold nodes at the operating point
-------------------------------------------
-
-The hold nodes have no DC path besides the switches, and the operating point at the start of a
-transient left them near 0.8 V, above the switch turn-on level, where they decayed only slowly.
-Every bench now starts the hold nodes at 0.25 VDD.
-
-LO chain at the slow corners
-----------------------------
-
-At ss_cold and ss_hot the LO buffer does not switch at all, with either LO level. A self-biased
-inverter driving its own copy has a gain of about 0.5 at 8 GHz there. The rows at those corners
-are open in signoff/pending with their figures. The start-up row passes at ss_hot with 176 ns
-against 200 ns, but a run before the LO source of the benches gained its cycle-dropping term
-gave 260 ns there, so that corner has little margin while the LO chain does not switch.
-
-Slow recovery after an LO disturbance
+Window edges of opposite device types
 -------------------------------------
 
-The ``lo_divide`` bench drops every other LO cycle for the first 2 ns and dips the supply by
-about 90 mV for 100 ps at 8 ns. At tt the chains return to one window per LO period about 5 ns
-after the cycles come back and about 7 ns after the dip, because the AC-coupled self-biased
-stages restore their bias through 1.2 pF and 10 kohm. Between those times the chains toggle at
-a quarter to a half of the LO rate, and the keeper does not prevent it. The row ``no_divide``
-counts the windows from 18 to 20 ns, so it checks that the chains come back, not how fast.
+G1 rises through a pMOS, nMOS, pMOS chain and G2 falls through an nMOS, pMOS, nMOS chain,
+because the two paths start from opposite LO phases with equal stage counts. The delay of G2
+falling after G1 rising is therefore the n against p imbalance of about one stage plus the
+starving, and it varies with corner. In the LO path deck at code 1 it was 11.1 ps at tt,
+9.8 ps at ss_cold, 4.4 ps at ss_hot and 14.9 ps at ff_cold. This spread is the main reason the
+window cannot be held within 8 to 15 ps at both slow corners and ff_cold.
+
+Hold common mode below vcm
+--------------------------
+
+The hold nodes sit below vcm by 3 mV at ss_hot to 96 mV at ff_cold with vcm at 0.05 V
+(LO path deck), and by up to 160 mV with vcm at 0.17 V (``conversion`` at ff_hot). When G2 turns off
+while G1 conducts, and when G1 turns off with G2 already off, part of the channel charge goes
+to the hold node, and the windows return it only by pulling the hold below the RF level.
+Hold-side dummies driven by G1P and G1M, or by G2P and G2M, moved the hold common mode by less
+than 7 mV, because a dummy gives back at one edge what it took at the other. The dummies were
+removed. A replica at vcm then sets the gate levels 60 to 130 mV above the real turn-on level
+at tt and ff, which widened those windows and opened second windows. The fix is the servo of
+``gate_bias``: a pMOS pair compares the replica source with the average of hp and hm and drives
+an nMOS sink, so the replica reads the turn-on level at the hold common mode. vcm was raised
+to about 0.17 V so that the hold common mode stays above 0.01 V, where the sink can still
+work.
+
+Gate bias servo stability
+-------------------------
+
+The first servo had a phase margin of 24 to 26 degrees, because the replica source node had no
+DC conductance other than the output resistance of the sink, so the loop had two
+high-impedance nodes. An 8 kohm resistor from the replica source to ground fixes the second
+pole, a wider nMOS mirror keeps the pMOS pair out of triode at a hold level of 0.03 V, and a
+capacitor at the sink gate sets the dominant pole. With 1.2 pF the crossed corner of slow
+transistors at 1.32 V and -40 C gave 49.3 degrees, so the capacitor is 1.5 pF and the row
+``gate_bias_stability`` now runs every corner at both supply ends and both temperature ends.
+It gives 53.1 degrees at the worst of those 40 cases, at hold levels of 0.03 and 0.2 V.
+
+Gain at the slow corners
+------------------------
+
+The gain row still misses at ss_cold. At the slow corners the gates swing only 0.3 to 0.5 V
+peak to peak, so within a window of about 10 ps the lower gate peaks only 20 to 60 mV above
+the turn-on level. The switches then conduct about 1 fF of charge-transfer integral per
+window, which is comparable to the change of their injected charge with the hold level. The
+hold node then follows the RF only in part, and the -6 dBm swing moves the turn-on level by
+more than the peak. A 24 ns run gave the same or lower gain than 12 ns, so the loss is not a
+settling error. The three recorded attempts, each a whole ``conversion`` run at five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 1. Replica diode at vcm, G2 level 120 mV above G1, code 3, CH 0.3 pF
+     - -6.02 dB
+     - -16.6 dB
+     - -21.5 dB
+     - -6.71 dB
+     - -7.43 dB
+   * - 2. Hold-referenced servo, G2 level 50 mV above G1, no dummies, vcm 0.17 V, code 1
+     - -5.24 dB
+     - -17.1 dB
+     - -15.4 dB
+     - -7.62 dB
+     - -5.44 dB
+   * - 3. As 2 with CH 0.1 pF
+     - -3.60 dB
+     - -13.4 dB
+     - -11.1 dB
+     - -7.28 dB
+     - -4.26 dB
+
+Further runs did not do better at ss_cold: G2's level 100 mV above G1's gave -16.1 dB, 100 fF
+coupling capacitors -14.8 dB, and the replica of attempt 1 with its level 40 mV above G1 left
+ss_hot closed in ``lo_window``. Starving both paths of the delay stage at 600 and 300 uA, as a
+review proposed, collapsed the gates to 0.59 to 0.69 V at ss_cold.
+
+Design 3 is kept, with G2's level 20 mV above G1's (a 50 mV offset opened second windows of 4
+to 5 ps at ss with the extracted core) and trim code 3, which ``make trim`` chose at tt with
+the extracted core. The runs of attempts 1 to 3 used the schematic core with 5 fF of estimated
+wire on each gate bus, and they read the gain at 12 ns with the hold nodes started at 0 V,
+before the slow corners had settled. The kept design starts the hold nodes at 0.12 VDD. Its
+sign-off run with the extracted core gives -5.72, -14.2, -18.1, -7.40 and -6.57 dB at tt,
+ss_cold, ss_hot, ff_cold and ff_hot. The compression row misses at ss_cold and ss_hot for the
+same reason (-4.02 and -4.10 dB). Only more gate swing at the slow corners, which three stages
+at 8 GHz do not give here, would close both rows. At ss the G2 bus swings about half as much
+as the G1 bus, because the starved inverter loses swing, so a stronger delayed path is where
+the next attempt should start.
+
+Crossed corners
+---------------
+
+The shortest bench of each block ran once, outside CI, at the corners that the ranges of the
+specification allow beyond the five locked ones, with the extracted core and trim code 3. The
+command is ``make crossed``, which runs ``signoff sim benches/crossed_corners.toml BENCH`` for
+each bench. The gate bias figures below were taken with 1.2 pF at the servo's sink gate, before
+it became 1.5 pF. The other runs do not depend on that capacitor once settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO buffer loop (deg)
+     - Follower loop (deg), slope
+     - Gate bias loop (deg)
+     - Window, code step (ps)
+     - Gain, compression (dB)
+     - Hold common mode (V)
+   * - sf, 1.08 V, -40 C, slow R and C
+     - 76.5
+     - 69.7, 0.970
+     - 55.8
+     - 15.85, -0.72
+     - -6.08, -0.82
+     - 0.102
+   * - fs, 1.32 V, 125 C, fast R and C
+     - 80.5
+     - 65.7, 0.979
+     - 64.2
+     - 8.01, 1.91
+     - -3.23, -0.19
+     - 0.079
+   * - ff, 1.08 V, 125 C, fast R and C
+     - 80.7
+     - 64.8, 0.977
+     - 66.6
+     - 12.07, 0.58
+     - -6.30, -0.31
+     - 0.053
+   * - ss, 1.32 V, -40 C, slow R and C
+     - 78.0
+     - 68.2, 0.977
+     - 49.3
+     - 13.39, 1.11
+     - -5.87, +0.17
+     - 0.063
+   * - ff, 1.20 V, 27 C, slow R and C
+     - 84.9
+     - 71.5, 0.979
+     - 54.6
+     - 15.16, 0.99
+     - -7.04, +0.00
+     - 0.025
+   * - ss, 1.20 V, 27 C, fast R and C
+     - 75.2
+     - 66.0, 0.973
+     - 61.6
+     - 12.61, -1.37
+     - -7.54, -1.09
+     - 0.144
+
+No second window opened at any crossed corner. These miss a limit:
+
+* The gate bias servo had 49.3 degrees at ss, 1.32 V and -40 C. It was mended (1.5 pF, see
+  above), and that case is now part of the row ``gate_bias_stability``.
+* The window is 15.85 ps at sf and 1.08 V, and 15.16 ps with fast transistors and slow
+  resistors and capacitors, against 15 ps.
+* The window does not narrow at every trim step at sf, 1.08 V (-0.72 ps from code 1 to 2) and
+  with slow transistors and fast resistors and capacitors (-1.37 ps).
+* Compression is -1.09 dB with slow transistors and fast resistors and capacitors.
+* The gate swing with the LO 3 dB low is 0.24 to 0.81 of VDD, under 0.95 at every crossed
+  corner, as at the locked ones.
+
+These misses are listed in signoff/pending under ``crossed_corners``.

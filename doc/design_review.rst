@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan of hoasmix was reviewed before any design work, and a second reading of the plan
-added cases S1 to S3. The design as built (doc/architecture.rst) was reviewed again by hand
-against the specification alone, which added T1 to T3. Each finding is listed with the case that fails, its severity, what was
-done, and the test or run that covers it. Figures come from ``signoff sim signoff/hoasmix.toml
-BENCH --corner CORNER`` on the schematic unless a row says otherwise.
+added cases S1 to S3. The first cut (doc/architecture.rst of that time) was reviewed by hand
+against the specification alone, which added T1 to T3. The review of the first cut added U1 to
+U9, the revised LO path V1 to V5, and a hand review of the three-stage design against the
+specification alone V6 to V11. Each finding is listed with the case that fails, its severity,
+what was done, and the test or run that covers it. Figures come from ``signoff sim
+signoff/hoasmix.toml BENCH`` on the schematic with the extracted switch core unless a row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -37,22 +40,24 @@ BENCH --corner CORNER`` on the schematic unless a row says otherwise.
      - Without RF terminations the -6 dBm swing leaves no overdrive at ss_cold.
      - high
      - 50 ohm rppd terminations to vcm on each RF pin, in the bias cell.
-     - Row ``compression`` at every corner. The follower range is shown by ``follower_loop``
-       (DC slope from 0.10 to 0.40 V).
+     - Row ``compression`` at every corner. The follower range is shown by row
+       ``follower_slope`` (DC slope from -0.05 to 0.30 V).
    * - R4
      - Charge injected at turn-off returns only through the window, so the hold common mode sits
        below vcm.
      - high
-     - Half-size dummies on the hold side driven by the complementary phase. The floating hold
-       nodes start from 0.25 VDD in every bench, because the operating point leaves them at an
-       arbitrary level.
-     - Row ``hold_common_mode`` (``conversion.hold_cm_v`` within 0.12 to 0.40 V), every corner.
+     - The gate levels are referred to the hold common mode by the servo of ``gate_bias``, so
+       the offset no longer moves the window. The dummies did not move the offset and were
+       removed (U7).
+     - Row ``hold_common_mode`` (``conversion.hold_cm_v`` within -0.05 to 0.30 V, the follower
+       input range), every corner, and ``conversion.hold_offset_mv`` printed.
    * - R5
      - At ss_cold Vtn + abs(Vtp) of minimum-length devices exceeds VDD and the self-biased stage
        does not regenerate.
      - high
-     - Two AC-coupled self-biased stages. At the ss corners the 8 GHz chain still fails,
-       because a fan-out-1 inverter delay is 42 ps there against a 62 ps half period.
+     - One self-biased stage of twice the delay-stage size drives both delay-stage inputs. The
+       gate buses are AC-coupled, so they never swing rail to rail, and with the LO 3 dB low the
+       gates swing about a tenth of VDD at ss_cold.
      - Row ``low_lo_swing`` at ss_cold (at least 0.95 of VDD). Open in signoff/pending.
    * - R6
      - Two RF phases bias the -6 dBm gain with the cos(4 theta) term of the third order.
@@ -104,21 +109,149 @@ BENCH --corner CORNER`` on the schematic unless a row says otherwise.
      - At ss_cold and ss_hot the 10 to 90 % edge of a fan-out-1 inverter is about 48 ps, so a
        node of fan-out 2 never reaches a rail within the 62 ps half period and no window opens.
      - high
-     - Not fixed in this cut. The LO chain needs a speed budget set at the slow corner (fan-out
-       near 1, fewer full-swing stages, short drawn wires). The rows stay open at ss.
-     - Every row at ss_cold and ss_hot, open in signoff/pending with the reason.
+     - Three stages from pin to gate at fan-out 1 or less (U1). The chain toggles at every
+       corner.
+     - Rows ``no_divide`` and ``startup_windows`` at every corner.
    * - T2
      - The keeper between the LO phases is a latch. It cannot rule out a divide-by-two that
        keeps both phases complementary, and its dead band grows to 0.13 VDD at ss_cold.
      - medium
-     - Not fixed in this cut. The ``lo_divide`` bench drops every other LO cycle for 2 ns and
-       dips the supply at 8 ns. At tt the chains toggle at a quarter to a half of the LO rate
-       for about 7 ns after the dip and then recover, so no divided state holds there.
+     - The keeper is gone. Each LO phase passes one self-biased stage, which has no second
+       state. The ``lo_divide`` bench still drops every other LO cycle for 2 ns and dips the
+       supply at 8 ns.
      - Row ``no_divide`` (``lo_divide.windows_per_period`` from 18 to 20 ns), every corner.
    * - T3
      - The starving current sets only about 5.5 ps of the 21 ps window, so the window follows
        inverter speed over corners (about 18 to 29 ps) while the trim spans 3.1 ps.
      - medium
-     - Not fixed in this cut. Narrow, long legs would lower the charge that the tail node
-       shares with the starved output.
+     - Narrow starving devices were tried and collapsed G2 at ss_hot (design notes). The trim
+       spans 4.2 ps at tt with the extracted core.
      - Rows ``window`` and ``gain`` at every corner, and the goal ``gain_spread_db``.
+
+   * - U1
+     - Seven and eight inverting stages from the LO pin leave the gates at the rails at
+       ss_cold and ss_hot.
+     - high
+     - Three stages from pin to gate, open LO pins behind a 1:2 bench balun, fan-out 1 or
+       less, plain last drivers.
+     - Rows ``gain``, ``window`` and ``low_lo_swing`` at ss_cold and ss_hot. The gain misses at
+       ss_cold and the low-LO swing at ss_cold, both open with three attempts in the design
+       notes.
+   * - U2
+     - With the switch source at 0.3 V no window opens at tt or ss.
+     - high
+     - The gate buses are AC-coupled and their levels come from a switch replica at the hold
+       common mode, so the absolute source level no longer sets the window. vcm is about
+       0.17 V so that the hold common mode stays above the range where the servo sink works.
+     - Rows ``hold_common_mode``, ``compression`` and ``gain`` at every corner, and
+       ``follower_loop`` at hold levels of -0.05 and 0.30 V.
+   * - U3
+     - A fixed starving current does not track the edges.
+     - high
+     - Not fixed. A fixed current delays most where the plain inverter is fastest, and narrow
+       starving devices lost G2's swing at ss (design notes). The level terms of the replica
+       widen the window where the swing is small, which partly offsets it.
+     - Row ``window`` at every corner and goal ``gain_spread_db``, open in signoff/pending.
+   * - U4
+     - The hold common mode row passed on the bench's starting value.
+     - high
+     - With the LO off the AC-coupled gates rest at their bias levels, above the turn-on level,
+       so every switch conducts and the hold nodes sit at vcm. The row cannot tell that case
+       apart, so the benches start the hold nodes at 0.12 VDD, near their working level, and
+       the LO-off case is caught by the gain and window-count rows. One LO-off run of the LO
+       path deck at tt (12 ns, -30 dBm RF) gave a hold common mode 0.4 mV from vcm and no
+       hold difference, because every path conducts at once.
+     - Rows ``gain``, ``startup_windows`` and ``no_divide``.
+   * - U5
+     - The start-up row watched only the IF common mode.
+     - high
+     - The start-up run counts the windows per LO period over its last 16 periods.
+     - Row ``startup_windows`` (0.99 to 1.01), every corner.
+   * - U6
+     - ``lo_window`` took its turn-on level before the hold common mode settled.
+     - medium
+     - ``lo_window`` runs 12 ns per code and takes the hold level from 11 to 12 ns, as
+       ``conversion`` does.
+     - ``lo_window.window_ps`` against ``conversion.window_ps`` at tt: 12.68 ps in both in the
+       sign-off run.
+   * - U7
+     - The hold-side dummies did not cancel the injection.
+     - medium
+     - Removed. Dummies on G1P and G1M, or on G2P and G2M, moved the hold common mode by under
+       7 mV, because a dummy returns at one edge what it took at the other.
+     - ``conversion.hold_offset_mv`` (vcm less the hold common mode) printed at every corner.
+   * - U8
+     - The offset was read before the hold difference settled.
+     - low
+     - ``offset`` runs 16 ns and averages the last 16 LO periods.
+     - Row ``offset``.
+   * - U9
+     - The follower phase margin was taken at one input level.
+     - low
+     - ``follower_loop`` prints the phase margin at hold levels of -0.05 and 0.30 V, and the DC
+       slope over that range.
+     - Rows ``phase_margin`` and ``follower_slope`` (at least 0.9), every corner.
+   * - V1
+     - Through the 1:1.41 balun a three-stage path tops out at 0.23 V at ss_cold.
+     - high
+     - The bench balun is 1:2 and the pins are open, so they see about 0.55 V per side. The
+       datasheet and the README state the ratio.
+     - Row ``low_lo_swing`` at ss_cold, open in signoff/pending.
+   * - V2
+     - A unity-gain op-amp cannot drive its output down to the hold trough.
+     - high
+     - A pMOS source follower in its own n-well shifts the hold level up by about 0.48 V ahead
+       of a two-stage Miller op-amp with an nMOS input pair.
+     - Rows ``phase_margin``, ``follower_slope`` and ``compression`` at every corner.
+   * - V3
+     - A window under 8 ps at ss shuts at the -6 dBm peak.
+     - high
+     - Not met. The ss windows open, but the lower gate peaks only tens of mV above the turn-on
+       level, so the -6 dBm swing compresses the gain there.
+     - Rows ``window`` and ``compression`` at ss_cold and ss_hot, open in signoff/pending.
+   * - V4
+     - f must be taken against the measured gate levels.
+     - medium
+     - The window measurement uses each gate's own levels for its crossings and edges.
+     - ``lo_window.edge_ps``, ``gate_peak_mv`` and ``von_v`` at every corner.
+   * - V5
+     - One set of starving legs for both edges opens a second window at ff_hot.
+     - high
+     - The G2 pull-down has its own fixed starving device, and the replica levels hold u near
+       zero. A second window of 0.57 ps remains at ss_cold.
+     - Row ``second_window`` at every corner.
+   * - V6
+     - The window is a fixed-current delay less a plain inverter delay, so it widens from slow
+       to fast corners and the gain spread exceeds 4 dB.
+     - high
+     - Starving both paths from the same reference, as proposed, collapsed the gates at
+       ss_cold. Not fixed.
+     - Goal ``gain_spread_db``, open in signoff/pending.
+   * - V7
+     - A second, antiphase window opens at the slow corner, and the G1 level sits 60 to
+       130 mV above the turn-on level at tt and ff because the replica sees vcm.
+     - high
+     - The replica source is servoed to the average of hp and hm, and G2's level is 20 mV above
+       G1's instead of 120 mV. A second window of 0.57 ps remains at ss_cold.
+     - Rows ``second_window`` and ``gate_bias_stability``.
+   * - V8
+     - With vcm at 0.05 V the hold trough at ff_cold leaves the follower input range.
+     - high
+     - vcm is about 0.17 V. The gate levels follow the hold common mode, so overdrive is kept.
+     - Rows ``hold_common_mode`` and ``compression`` at ff_cold.
+   * - V9
+     - The starved inverter is at its charge limit at code 0.
+     - medium
+     - The starving devices are wide, so the starved node is not charge-limited, and the trim
+       steps stay monotonic at tt.
+     - Row ``window_monotonic`` at every corner.
+   * - V10
+     - The hold-side dummies cost gate swing and buy nothing.
+     - low
+     - Removed (U7).
+     - ``conversion.gate_peak_mv`` at every corner.
+   * - V11
+     - The switch gates may peak above 1.32 V with the 120 mV G2 offset.
+     - low
+     - The offset is 20 mV. The gate stress was not measured.
+     - Not covered. Listed as not run.

@@ -30,19 +30,20 @@ def finish(figure, axes, xlabel, ylabel, title, output):
 
 def plot_window(run, output):
     folder = run / "spec" / "lo_window" / "tt"
-    record = waves.read_wrdata(folder / "window_code3.txt")
-    von = window.read_level(folder / "von_code3.txt", "von")
+    code = window.read_code(Path(__file__).resolve().parent.parent / "benches" / "trim.inc")
+    record = waves.read_wrdata(folder / f"window_code{code}.txt")
+    von = window.read_level(folder / f"von_code{code}.txt", "von")
     time = record["time"]
     stop = float(time[-1])
     keep = time >= stop - 2 * LO_PERIOD
 
     # gates of the P pair over two LO periods
     figure, axes = plt.subplots(figsize=(6, 3.2))
-    for name, label in (("xdut.xcore.g1p", "G1P"), ("xdut.xcore.g2p", "G2P")):
+    for name, label in (("xdut.g1p", "G1P"), ("xdut.g2p", "G2P")):
         axes.plot((time[keep] - time[keep][0]) * 1e12, waves.trace(record, name)[keep], label=label)
     axes.axhline(von, color="grey", linestyle="--", label=f"turn-on level {von:.2f} V")
     finish(figure, axes, "time (ps)", "gate voltage (V)",
-           "Switch gates at tt, trim code 3 (schematic, lo_window bench)", output)
+           f"Switch gates at tt, trim code {code} (extracted core, lo_window bench)", output)
 
 
 def plot_ifrun(run, output):
@@ -55,7 +56,7 @@ def plot_ifrun(run, output):
     axes.plot(time * 1e9, difference * 1e3, linewidth=0.8)
     axes.axvspan(8, 48, color="grey", alpha=0.15, label="FFT record")
     finish(figure, axes, "time (ns)", "ifp - ifm (mV)",
-           "25 MHz IF at tt, -30 dBm RF (schematic, ifrun bench)", output)
+           "25 MHz IF at tt, -30 dBm RF (extracted core, ifrun bench)", output)
 
 
 def main():

@@ -9,7 +9,7 @@ import waves
 import window
 from waves import MeasureError, progress
 
-GATES = ["xdut.xcore.g1p", "xdut.xcore.g2p", "xdut.xcore.g1m", "xdut.xcore.g2m"]
+GATES = ["xdut.g1p", "xdut.g2p", "xdut.g1m", "xdut.g2m"]
 LEVELS = {0: (0, 0), 1: (0, 1), 2: (1, 0), 3: (1, 1)}
 
 
@@ -17,7 +17,10 @@ def simulate(config, corner):
     command = ["signoff", "sim", config, "lo_window", "--corner", corner]
     progress("running " + " ".join(command))
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
+
+    # a missed row exits 1 but still leaves the records; anything else is a failed run
+    ran = f"lo_window {corner}: hold_level" in result.stdout
+    if result.returncode not in (0, 1) or not ran:
         raise MeasureError(f"lo_window run failed ({result.returncode}):\n{result.stdout}{result.stderr}")
 
 

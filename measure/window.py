@@ -75,9 +75,16 @@ def on_intervals(time, values, level, start, stop):
     return intervals
 
 
-def edge_time(time, values, vdd, start, stop, rising):
-    low = crossings(time, values, 0.1 * vdd, rising)
-    high = crossings(time, values, 0.9 * vdd, rising)
+def levels(time, values, start, stop):
+    # low and high level of a gate over the span; AC-coupled gates do not reach the rails
+    span = waves.clip(time, values, start, stop)[1]
+    return float(span.min()), float(span.max())
+
+
+def edge_time(time, values, start, stop, rising):
+    bottom, top = levels(time, values, start, stop)
+    low = crossings(time, values, bottom + 0.1 * (top - bottom), rising)
+    high = crossings(time, values, bottom + 0.9 * (top - bottom), rising)
     first, second = (low, high) if rising else (high, low)
     spans = []
     for moment in first[(first >= start) & (first < stop)]:
@@ -94,15 +101,14 @@ def edge_time(time, values, vdd, start, stop, rising):
 
 def pair_window(record, g1, g2, von, lo_period, periods, with_edges=True):
     time = record["time"]
-    vdd = supply(record)
     first = waves.trace(record, g1)
     second = waves.trace(record, g2)
     lower = np.minimum(first, second)
     start, stop = last_periods(record, lo_period, periods)
 
-    # each G1 rising edge opens one window, closed by the next G2 falling edge
-    rises = crossings(time, first, vdd / 2, True)
-    falls = crossings(time, second, vdd / 2, False)
+    # each G1 rising edge opens one window, closed by the next G2 falling edge, both at mid swing
+    rises = crossings(time, first, sum(levels(time, first, start, stop)) / 2, True)
+    falls = crossings(time, second, sum(levels(time, second, start, stop)) / 2, False)
     opens = rises[(rises >= start) & (rises < stop - lo_period)]
     if opens.size == 0:
         return stuck_window(record, g1, lower, von, start, stop, periods)
@@ -123,8 +129,8 @@ def pair_window(record, g1, g2, von, lo_period, periods, with_edges=True):
     edge = math.nan
     if with_edges:
         try:
-            edge = max(edge_time(time, first, vdd, start, stop, True),
-                       edge_time(time, second, vdd, start, stop, False))
+            edge = max(edge_time(time, first, start, stop, True),
+                       edge_time(time, second, start, stop, False))
         except MeasureError as error:
             progress(f"{record.path.name}: edge time not measured ({error})")
     t50 = float(np.mean(delays)) if delays else math.nan
@@ -194,13 +200,13 @@ def chosen_figures(record, von, plus, minus):
 
 
 def windows_per_period(record, gates, lo_period, periods):
-    # rising edges of each G1 per LO period, the smaller of P and M
+    # rising edges of each G1 per LO period at its mid swing, the smaller of P and M
     time = record["time"]
-    vdd = supply(record)
     start, stop = last_periods(record, lo_period, periods)
     counts = []
     for gate in (gates[0], gates[2]):
-        rises = crossings(time, waves.trace(record, gate), vdd / 2, True)
+        values = waves.trace(record, gate)
+        rises = crossings(time, values, sum(levels(time, values, start, stop)) / 2, True)
         counts.append(np.count_nonzero((rises >= start) & (rises < stop)))
     return min(counts) / periods
 

@@ -64,3 +64,28 @@ def test_main_missing_code_in_run_folder_fails(tmp_path, rundir):
     with pytest.raises(MeasureError, match="window_code3.txt: no such waveform file"):
         pick_trim.main(["--rundir", str(tmp_path), "--output", str(output)])
     assert not output.exists()
+
+
+class Completed:
+    def __init__(self, returncode, stdout):
+        self.returncode = returncode
+        self.stdout = stdout
+        self.stderr = ""
+
+
+@pytest.mark.parametrize("returncode", [0, 1])
+def test_simulate_accepts_a_run_that_printed_its_figures(monkeypatch, returncode):
+    output = "lo_window tt: hold_level=0.05, window_ps=11.8\nrow low_lo_swing, missed on the schematic\n"
+    monkeypatch.setattr(pick_trim.subprocess, "run", lambda *args, **kwargs: Completed(returncode, output))
+    pick_trim.simulate("signoff/hoasmix.toml", "tt")
+
+
+@pytest.mark.parametrize("returncode, output", [
+    (1, "lo_window tt: ngspice: Error: no such vector\n"),
+    (2, "SIGNOFF ERROR: configuration\n"),
+    (2, "lo_window tt: hold_level=0.05\n"),
+])
+def test_simulate_rejects_a_failed_run(monkeypatch, returncode, output):
+    monkeypatch.setattr(pick_trim.subprocess, "run", lambda *args, **kwargs: Completed(returncode, output))
+    with pytest.raises(MeasureError, match="lo_window run failed"):
+        pick_trim.simulate("signoff/hoasmix.toml", "tt")

@@ -14,7 +14,7 @@ VON = 0.658
 EDGE = 10e-12
 FIRST_RISE = 20e-12
 RECORD_PERIODS = 6
-GATES = ["xdut.xcore.g1p", "xdut.xcore.g2p", "xdut.xcore.g1m", "xdut.xcore.g2m"]
+GATES = ["xdut.g1p", "xdut.g2p", "xdut.g1m", "xdut.g2m"]
 COLUMNS = [f"v({gate})" for gate in GATES]
 DELAYS = [15e-12, 14e-12, 11e-12, 9e-12]
 
@@ -224,7 +224,7 @@ def test_low_lo_swing_and_window_of_0p1_to_1p1_v_gates(tmp_path, write_run):
     assert figures["low_lo_window_ps"] == pytest.approx(low_window * 1e12, abs=0.2)
 
 
-@pytest.mark.parametrize("smaller", ["v(xdut.xcore.g2p)", "v(xdut.xcore.g1m)"])
+@pytest.mark.parametrize("smaller", ["v(xdut.g2p)", "v(xdut.g1m)"])
 def test_low_lo_swing_takes_smallest_gate(tmp_path, write_run, wrdata, timebase, smaller):
     def columns(time):
         gates = gate_columns(time, 15e-12, low=0.1, high=1.1)
@@ -280,8 +280,8 @@ def test_garbled_von_file_fails(tmp_path, wrdata, timebase, text, message):
 
 
 def test_missing_gate_column_fails(tmp_path, wrdata, timebase):
-    write_conv(tmp_path, wrdata, timebase, lambda columns: columns.pop("v(xdut.xcore.g2m)"))
-    with pytest.raises(MeasureError, match="no column 'xdut.xcore.g2m'"):
+    write_conv(tmp_path, wrdata, timebase, lambda columns: columns.pop("v(xdut.g2m)"))
+    with pytest.raises(MeasureError, match="no column 'xdut.g2m'"):
         measure(tmp_path, "--single", "conv")
 
 
@@ -292,7 +292,7 @@ def test_record_shorter_than_periods_fails(tmp_path, wrdata, timebase):
 
 
 def test_g1_that_never_rises_gives_zero_window_without_delay_or_edge(tmp_path, wrdata, timebase):
-    write_conv(tmp_path, wrdata, timebase, lambda columns: columns["v(xdut.xcore.g1p)"].fill(0.0))
+    write_conv(tmp_path, wrdata, timebase, lambda columns: columns["v(xdut.g1p)"].fill(0.0))
     figures = measure(tmp_path, "--single", "conv")
     assert "t50_ps" not in figures and "edge_ps" not in figures
     assert figures["window_ps"] == pytest.approx(expected_window(14e-12) * 1e12 / 2, abs=0.2)
@@ -300,7 +300,7 @@ def test_g1_that_never_rises_gives_zero_window_without_delay_or_edge(tmp_path, w
 
 
 def test_g2_that_never_falls_gives_the_on_time_of_g1(tmp_path, wrdata, timebase):
-    write_conv(tmp_path, wrdata, timebase, lambda columns: columns["v(xdut.xcore.g2p)"].fill(VDD))
+    write_conv(tmp_path, wrdata, timebase, lambda columns: columns["v(xdut.g2p)"].fill(VDD))
     figures = measure(tmp_path, "--single", "conv")
     assert "t50_ps" not in figures
     # G1 stays above the turn-on level for half a period less one edge fraction

@@ -4,8 +4,8 @@ Design notes
 Each note records a design failure, its cause and the fix, or the attempts made where no fix
 was found. Where a note names a bench, the figure comes from ``signoff sim
 signoff/hoasmix.toml BENCH`` at the corner named. Figures marked "LO path deck" come from a
-stand-alone ngspice deck of the cells of ``build/`` with the bench balun and fixture, a 16 ns
-transient at trim code 1, which is not kept in the project. All figures are from the
+stand-alone ngspice deck of the cells of ``build/`` with the bench balun and fixture, a 12 or
+16 ns transient at the trim code named, which is not kept in the project. All figures are from the
 schematic unless a note says that the extracted core was used.
 
 First cut
@@ -32,8 +32,8 @@ Starved stage that does not starve
 
 With the starving devices sized as the probe of the plan (a 4.4/0.26 um pMOS diode at 50 uA
 mirrored into 17.6 to 35 um) the starved inverter was as fast as the plain one at every
-corner. The edge-by-edge delays in the LO path deck were 27.1 and 25.8 ps at tt and 34.8 and
-34.3 ps at ss_cold. The wide starving devices leave a large capacitance on the starved node,
+corner. The edge-by-edge delays in the LO path deck at code 2 were 27.1 and 25.3 ps at tt and
+34.8 and 34.7 ps at ss_cold. The wide starving devices leave a large capacitance on the starved node,
 which supplies the first part of each edge. Narrow starving devices (a quarter and an eighth of
 the width) did starve, but G2 then swung only 0.51 to 0.62 V at ss_hot and the window reached
 25 to 27 ps at ff_cold, because a fixed current delays most where the plain inverter is
@@ -54,8 +54,8 @@ Hold common mode below vcm
 --------------------------
 
 The hold nodes sit below vcm by 3 mV at ss_hot to 96 mV at ff_cold with vcm at 0.05 V
-(LO path deck), and by up to 160 mV with vcm at 0.17 V (``conversion`` at ff_hot). When G2 turns off
-while G1 conducts, and when G1 turns off with G2 already off, part of the channel charge goes
+(LO path deck), and by up to 160 mV with vcm at 0.17 V (``conversion`` at ff_hot). When G2
+turns off while G1 conducts, and when G1 turns off with G2 already off, part of the channel charge goes
 to the hold node, and the windows return it only by pulling the hold below the RF level.
 Hold-side dummies driven by G1P and G1M, or by G2P and G2M, moved the hold common mode by less
 than 7 mV, because a dummy gives back at one edge what it took at the other. The dummies were

@@ -116,9 +116,9 @@ bash .ci/run
 `.ci/run` installs the Python packages of `requirements.txt`, builds the netlists with
 `make netlists` and the core layout with `make layout`, then runs `make check`, which is
 `python3 -m pytest -q tests` followed by `signoff run` on `signoff/hoasmix.toml` and
-`signoff/core.toml` side by side, and prints `signoff/pending`. The sign-off run of the top
-level took 21 minutes and that of the core 11 minutes on 8 cores, run together. The wall time
-of the last clean-clone CI run is given below.
+`signoff/core.toml` side by side, and prints `signoff/pending`. One run in a clean clone took
+1163 s (about 19 minutes) on 8 cores. It ended SIGNOFF OPEN for the top level and SIGNOFF PASS
+for the core.
 
 Other make targets, not run by CI: `make trim` picks the trim code at tt (target 12 ps) and
 writes `benches/trim.inc`, and `make crossed` runs the shortest bench of each block at the

@@ -114,6 +114,18 @@ def test_window_t50_and_edge_match_trapezoid_gates(tmp_path, wrdata, timebase):
     assert figures["von_ratio"] == pytest.approx(VON / VDD, rel=1e-9)
 
 
+@pytest.mark.parametrize("low, high", [(0.35, 0.95), (0.45, 1.15)])
+def test_gates_short_of_the_rails_are_timed_on_their_own_levels(tmp_path, wrdata, timebase, low, high):
+    # AC-coupled gates swing about their bias, not from rail to rail
+    time = timeline(timebase)
+    write_case(tmp_path, "conv", time, gate_columns(time, 14e-12, low=low, high=high), wrdata)
+    figures = measure(tmp_path, "--single", "conv")
+    assert figures["window_ps"] == pytest.approx(expected_window(14e-12, low=low, high=high) * 1e12, abs=0.2)
+    assert figures["t50_ps"] == pytest.approx(14.0, abs=0.2)
+    assert figures["edge_ps"] == pytest.approx(EDGE * 1e12, abs=0.2)
+    assert figures["gate_peak_mv"] == pytest.approx((high - VON) * 1e3, abs=1.0)
+
+
 def test_interval_ends_on_interpolated_crossing():
     time = np.arange(7.0)
     values = np.array([0.0, 0.0, 1.0, 1.0, 1.0, 0.0, 0.0])

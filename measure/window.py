@@ -81,6 +81,10 @@ def levels(time, values, start, stop):
     return float(span.min()), float(span.max())
 
 
+def mid_level(time, values, start, stop):
+    return sum(levels(time, values, start, stop)) / 2
+
+
 def edge_time(time, values, start, stop, rising):
     bottom, top = levels(time, values, start, stop)
     low = crossings(time, values, bottom + 0.1 * (top - bottom), rising)
@@ -107,8 +111,8 @@ def pair_window(record, g1, g2, von, lo_period, periods, with_edges=True):
     start, stop = last_periods(record, lo_period, periods)
 
     # each G1 rising edge opens one window, closed by the next G2 falling edge, both at mid swing
-    rises = crossings(time, first, sum(levels(time, first, start, stop)) / 2, True)
-    falls = crossings(time, second, sum(levels(time, second, start, stop)) / 2, False)
+    rises = crossings(time, first, mid_level(time, first, start, stop), True)
+    falls = crossings(time, second, mid_level(time, second, start, stop), False)
     opens = rises[(rises >= start) & (rises < stop - lo_period)]
     if opens.size == 0:
         return stuck_window(record, g1, lower, von, start, stop, periods)
@@ -206,7 +210,7 @@ def windows_per_period(record, gates, lo_period, periods):
     counts = []
     for gate in (gates[0], gates[2]):
         values = waves.trace(record, gate)
-        rises = crossings(time, values, sum(levels(time, values, start, stop)) / 2, True)
+        rises = crossings(time, values, mid_level(time, values, start, stop), True)
         counts.append(np.count_nonzero((rises >= start) & (rises < stop)))
     return min(counts) / periods
 

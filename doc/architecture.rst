@@ -6,7 +6,8 @@ converts 24.0 to 24.25 GHz RF with the third harmonic of a 7.99 to 8.08 GHz LO i
 IF, from one 1.08 to 1.32 V supply at -40 to 125 C. Each of the four paths is two series nMOS
 switches, G2 on the RF side and G1 on the hold side, and conducts only while both gates are
 above the switch turn-on level. This page describes the design as it stands and where it
-departs from the plan.
+departs from the plan. Its figures come from ``signoff run signoff/hoasmix.toml`` with the
+extracted switch core and the other blocks as schematics.
 
 LO path
 -------

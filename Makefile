@@ -6,9 +6,9 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = lo_buffer delay_stage mixer_core gate_bias follower bias
 NETLISTS = $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists test signoff check trim ifrun plots layout crossed clean
+.PHONY: all netlists test signoff check trim ifrun plots layout crossed clean model model-curves
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -23,7 +23,7 @@ test: netlists
 
 # The two configurations run side by side to keep CI near 30 minutes; the core's report
 # follows the top level's, and either verdict failing fails the target.
-signoff: netlists layout
+signoff: netlists layout model
 	@mkdir -p build
 	signoff run signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
 	signoff run signoff/hoasmix.toml; top=$$?; \
@@ -41,9 +41,19 @@ ifrun: netlists layout
 trim: netlists layout
 	python3 measure/pick_trim.py --config signoff/hoasmix.toml --target-ps 12 --output benches/trim.inc
 
-# datasheet plots from the last sign-off run
+# Verilator build of the real-number model, which the model bench runs at every corner
+model:
+	python3 model/run_model.py build --build build/model
+
+# model IF spectrum and compression curve from the parameters of the last sign-off run
+RUN ?= build/signoff/hoasmix
+CORNER ?= tt
+model-curves: model
+	python3 model/curves.py $(firstword $(RUN))/spec/model/$(CORNER) --build build/model --output build/model/curves
+
+# datasheet plots from the last sign-off run, or several signoff sim folders, and the model curves
 plots:
-	python3 doc/plots.py build/signoff/hoasmix --output doc
+	python3 doc/plots.py $(RUN) --output doc --curves build/model/curves
 
 # Magic draws the switch core from its script into build/
 layout:

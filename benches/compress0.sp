@@ -13,7 +13,7 @@ save v(ifp) v(ifm) v(refp) v(refm)
 foreach phase 0 90
   alterparam rf_phase = $phase
   reset
-  tran 1p 12n
+  tran 1p 30n
   wrdata c0_ss_p{$phase}.txt v(ifp) v(ifm) v(refp) v(refm)
 end
 
@@ -22,7 +22,7 @@ alterparam rf_dbm = 0
 foreach phase 0 45 90 135
   alterparam rf_phase = $phase
   reset
-  tran 1p 12n
+  tran 1p 30n
   wrdata c0_ls_p{$phase}.txt v(ifp) v(ifm) v(refp) v(refm)
 end
 .endc

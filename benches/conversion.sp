@@ -14,15 +14,15 @@ save v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm) v(xdut.vcm) v(vdd) v(xd
 foreach phase 0 90
   alterparam rf_phase = $phase
   reset
-  tran 1p 12n
+  tran 1p 30n
   wrdata conv_ss_p{$phase}.txt v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm)
 end
 
 * keep the gates of the last run for the window
 wrdata window_conv.txt v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m) v(vdd)
 let hold_cm = (v(xdut.hp) + v(xdut.hm))/2
-meas tran hold_level avg hold_cm from=11n to=12n
-meas tran vcm_level avg v(xdut.vcm) from=11n to=12n
+meas tran hold_level avg hold_cm from=29n to=30n
+meas tran vcm_level avg v(xdut.vcm) from=29n to=30n
 let hold_offset_mv = 1000*(vcm_level - hold_level)
 echo "vcm_v = $&vcm_level"
 echo "hold_offset_mv = $&hold_offset_mv"
@@ -37,7 +37,7 @@ alterparam rf_dbm = -6
 foreach phase 0 45 90 135
   alterparam rf_phase = $phase
   reset
-  tran 1p 12n
+  tran 1p 30n
   wrdata conv_ls_p{$phase}.txt v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm)
 end
 .endc

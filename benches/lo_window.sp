@@ -37,12 +37,12 @@ foreach code 4 0 1 2 3
     alterparam trim0_level = 1
   end
   reset
-  tran 1p 12n
+  tran 1p 30n
   wrdata window_{$case}.txt v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m) v(vdd)
 
   * turn-on level at the settled hold common mode, as in the conversion bench
   let hold_cm = (v(xdut.hp) + v(xdut.hm))/2
-  meas tran hold_level avg hold_cm from=11n to=12n
+  meas tran hold_level avg hold_cm from=29n to=30n
   alter vreplica_source dc = $&hold_level
   dc vreplica_gate 0.2 1.2 0.004
   let replica_current = -i(vreplica_drain)

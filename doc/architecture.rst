@@ -77,6 +77,35 @@ a 2/0.26 um nMOS diode ``nstarve`` at 50 uA. Each delay stage and ``gate_bias`` 
 ``nstarve`` locally. The top level adds 22 pF of supply decoupling and a second 22 pF in series
 with about 6 ohm.
 
+Model
+-----
+
+``model/hoasmix.sv`` is a real-number SystemVerilog model of the sampling core, run in
+Verilator. It steps 256 times per LO period. At each step every path adds to its hold node
+the current
+
+    i = g_i(t, e) v(t) + g_q(t, e) v(t - T_RF/4) - g_h(t) v_hold
+
+where v is the Thevenin voltage of the path's pin, e its envelope and T_RF the RF period. At
+the column where a window opens, the path first shares its middle node (capacitance C_mid,
+held at the pin voltage) into the hold node. Each hold node is a capacitance C_H, and its
+voltage passes through a one-pole follower.
+
+The model bench (``model/bench.py``, a command bench) measures every parameter at the corner
+it runs at, from blocks of the extracted netlist. It first runs the whole IP for 30 ns in two
+RF phases and once without RF, which gives the transistor gain to compare and the settled hold
+level. AC runs of the RF balun with the terminations and the core give the pin transfer, of
+the middle node with G2 on give C_mid, and of the hold node with the follower give C_H and the
+follower gain and pole. A kernel transient then drives the LO path, the gate bias and the
+drawn core from an ideal supply, with the hold nodes clamped at the hold level. After 20 ns
+of settling, the RF generator drives both pins through the bench balun at 24.105 GHz in four
+phases at six amplitudes, and differential DC steps of the hold nodes follow. Half the
+difference of opposite phases gives g_i and g_q, and the steps give g_h. Each hold node's
+whole response to the differential drive is given to the path that feeds it from rfp, so the
+model's sum over the node's two paths reproduces it, and the middle-node shares are taken out
+of the kernels at the start columns. The model is never given a transistor gain. The bench
+prints the two gains and their difference.
+
 Departures from the plan
 ------------------------
 
@@ -92,5 +121,14 @@ Departures from the plan
 * The hold-side dummies were removed, because they did not move the hold common mode.
 * The trim target at tt is 12 ps instead of 10 ps, the centre of the windows seen over the
   corners.
+* The model's kernel acts on the pin voltage in phase and in quadrature and has a separate
+  hold term, where the plan had one conductance kernel acting on the difference of pin and
+  hold. At tt the two windows of a hold node take 7.9 fF of charge per volt of hold voltage
+  but deliver only 4.8 fF per volt of differential pin voltage at 24 GHz, and the charge that
+  reaches the hold as a window opens was set by the pin before it flows. One kernel taken from
+  DC steps missed the transistor gain by 13 dB at ss_hot (design notes).
+* Every zero-IF bench runs 30 ns, as planned, instead of the 12 ns of the earlier cut. The
+  hold common mode settles with a time constant of about 5 ns from its starting level, and at
+  12 ns the gain at tt read 0.9 dB low.
 * The gain and compression rows still miss at ss_cold and ss_hot. The attempts are in
   doc/design_notes.rst.

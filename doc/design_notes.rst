@@ -86,8 +86,8 @@ peak to peak, so within a window of about 10 ps the lower gate peaks only 20 to 
 the turn-on level. The switches then conduct about 1 fF of charge-transfer integral per
 window, which is comparable to the change of their injected charge with the hold level. The
 hold node then follows the RF only in part, and the -6 dBm swing moves the turn-on level by
-more than the peak. A 24 ns run gave the same or lower gain than 12 ns, so the loss is not a
-settling error. The three recorded attempts, each a whole ``conversion`` run at five corners:
+more than the peak. For attempt 3 a 24 ns run gave the same or lower gain than 12 ns. The
+three recorded attempts, each a whole ``conversion`` run at five corners:
 
 .. list-table::
    :header-rows: 1
@@ -127,12 +127,86 @@ to 5 ps at ss with the extracted core) and trim code 3, which ``make trim`` chos
 the extracted core. The runs of attempts 1 to 3 used the schematic core with 5 fF of estimated
 wire on each gate bus, and they read the gain at 12 ns with the hold nodes started at 0 V,
 before the slow corners had settled. The kept design starts the hold nodes at 0.12 VDD. Its
-sign-off run with the extracted core gives -5.72, -14.2, -18.1, -7.40 and -6.57 dB at tt,
-ss_cold, ss_hot, ff_cold and ff_hot. The compression row misses at ss_cold and ss_hot for the
-same reason (-4.02 and -4.10 dB). Only more gate swing at the slow corners, which three stages
+sign-off run with the extracted core gave -5.72, -14.2, -18.1, -7.40 and -6.57 dB at tt,
+ss_cold, ss_hot, ff_cold and ff_hot at 12 ns. The kept design was still settling then (see
+"Zero-IF benches at 12 ns" below). At 30 ns (``signoff sim signoff/hoasmix.toml conversion``
+at every corner) it gives -4.75, -11.1, -14.9, -7.89 and -6.18 dB, so the gain row now misses
+at ss_hot only. The compression row misses at ss_cold and ss_hot for the same reason (-3.65
+and -3.41 dB at 30 ns). Only more gate swing at the slow corners, which three stages
 at 8 GHz do not give here, would close both rows. At ss the G2 bus swings about half as much
 as the G1 bus, because the starved inverter loses swing, so a stronger delayed path is where
 the next attempt should start.
+
+Zero-IF benches at 12 ns
+------------------------
+
+The conversion, lo_window and compress0 benches ran 12 ns per transient. The model bench showed
+that the whole IP was still settling then: the hold common mode at tt fell from 0.069 V at 8 ns
+to 0.059 V at 12 ns and 0.044 V at 24 ns, with a time constant of about 5 ns from the 0.12 VDD
+that the bench starts it at, and the gate levels follow it through the servo. The gain at tt
+read -5.72 dB at 12 ns and -4.75 dB at 30 ns, and at ss_cold -14.2 and -11.1 dB. Every zero-IF
+bench now runs 30 ns, as the plan had it, and reads its hold level from 29 to 30 ns. At 30 ns the
+hold common mode still moves by 0.15 to 2.1 mV over the last 5 ns (``model.hold_drift_mv``),
+most at ss_hot. The ifrun bench starts its FFT at 8 ns and was not changed. The crossed-corner
+table below is from 12 ns runs.
+
+Model agreement
+---------------
+
+The model must give the transistor conversion gain within 1 dB at every corner. The kernels
+went through four forms, each compared with a whole-IP run at the same corner. Figures are
+model gain less transistor gain. The first two forms were compared with 12 ns transistor runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 1. One kernel per path on pin less hold, from DC steps of the pins; middle-node share at
+       the window start
+     - -0.3 dB
+     -
+     - +13.4 dB
+     - -1.6 dB
+     - 0.0 dB
+   * - 2. In-phase and quadrature kernels from RF on each pin alone in two phases through
+       24.7 ohm; hold kernel from DC steps
+     - +0.8 dB
+     -
+     - -7.1 dB
+     - +0.1 dB
+     -
+   * - 3. As 2, both pins driven through the bench balun in four phases, IF offset taken off,
+       30 ns transistor runs
+     - -0.50 dB
+     - -8.5 dB
+     - -8.7 dB
+     - +0.61 dB
+     - +0.49 dB
+   * - 4. As 3, with the kernel bench's supply ideal
+     - +0.33 dB
+     - +0.23 dB
+     - -0.19 dB
+     - +0.29 dB
+     - +0.50 dB
+
+Form 1 failed because a window takes more charge from its hold node per volt than it delivers
+per volt of pin voltage: at tt the two windows of a hold node take 7.9 fF per volt of hold
+voltage and deliver 4.8 fF per volt of differential pin voltage at 24 GHz, a ratio of 0.61.
+At ss_cold and ss_hot the ratio is 0.26 and 0.19, which is where the slow corners lose their
+gain. A kernel taken from DC steps also places the charge where it flows, while the middle
+node's part of it was set by the pin earlier. Variants of form 1 gave -3.2 dB at tt with a
+first-order lag on the middle node and +1.8 dB with the whole DC kernel and no separate
+share. Form 2 drove one pin at a time, so the coupling of each pin into the shared gate buses
+did not cancel as it does for a differential RF. Form 3 ran the LO path from a 1 nH bond wire
+without the decoupling of the top level, so its supply rang at the LO rate and the marginal
+gates of the slow corners moved. Differential hold steps (hp up and hm down) in place of steps
+of one node moved tt and ss_cold by under 0.3 dB and are kept. Form 4 supplies the cells directly and is kept; its figures
+come from ``signoff sim signoff/hoasmix.toml model`` at every corner.
 
 Crossed corners
 ---------------

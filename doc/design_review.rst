@@ -5,7 +5,8 @@ The plan of hoasmix was reviewed before any design work, and a second reading of
 added cases S1 to S3. The first cut (doc/architecture.rst of that time) was reviewed by hand
 against the specification alone, which added T1 to T3. The review of the first cut added U1 to
 U9, the revised LO path V1 to V5, and a hand review of the three-stage design against the
-specification alone V6 to V11. Each finding is listed with the case that fails, its severity,
+specification alone V6 to V11. The revised model plan (doc/architecture.rst, section Model)
+was reviewed by hand against the specification alone, which added W1 to W11. Each finding is listed with the case that fails, its severity,
 what was done, and the test or run that covers it. Figures come from ``signoff sim
 signoff/hoasmix.toml BENCH`` on the schematic with the extracted switch core unless a row says
 otherwise.
@@ -67,8 +68,10 @@ otherwise.
    * - R7
      - The model misses the window-start sample and takes its conductance from a static sweep.
      - medium
-     - The model is not built yet.
-     - Row ``model_agreement``, open in signoff/pending.
+     - The model bench takes the kernels from a transient of the LO path, gate bias and drawn
+       core with the RF driven through the bench balun at 24.105 GHz, and adds the
+       middle-node share at each window start (doc/architecture.rst, section Model).
+     - Row ``model_agreement`` at every corner.
    * - R8
      - A 1000 ns start-up limit needs the longest run in CI.
      - medium
@@ -77,8 +80,9 @@ otherwise.
    * - R9
      - The window-start sample was called in phase.
      - low
-     - Text corrected.
-     - Row ``model_agreement``, open with the model.
+     - Text corrected. The model shares the middle node at the column where the window opens.
+     - Row ``model_agreement``, and ``tests/test_model.py`` (sample phase against the start
+       column).
    * - R10
      - The 0 dBm stretch row needs IF below ground at the trough.
      - low
@@ -170,10 +174,9 @@ otherwise.
    * - U6
      - ``lo_window`` took its turn-on level before the hold common mode settled.
      - medium
-     - ``lo_window`` runs 12 ns per code and takes the hold level from 11 to 12 ns, as
-       ``conversion`` does.
-     - ``lo_window.window_ps`` against ``conversion.window_ps`` at tt: 12.68 ps in both in the
-       sign-off run.
+     - ``lo_window`` and ``conversion`` run 30 ns per transient and take the hold level from 29
+       to 30 ns. At 12 ns the hold common mode was still 15 mV above its settled level at tt.
+     - ``lo_window.window_ps`` against ``conversion.window_ps`` at tt: 11.65 ps in both.
    * - U7
      - The hold-side dummies did not cancel the injection.
      - medium
@@ -255,3 +258,77 @@ otherwise.
      - low
      - The offset is 20 mV. The gate stress was not measured.
      - Not covered. Listed as not run.
+   * - W1
+     - Two RF phases fold the baseline, the even orders and part of the third order into the
+       linear kernels, and single-pin drive does not cancel even terms as differential drive
+       does.
+     - high
+     - The kernel bench drives the pins differentially through the bench balun in four phases
+       per amplitude and takes half the difference of opposite phases. Baseline periods
+       before and after the steps are subtracted.
+     - ``tests/test_extract.py`` (kernels, drive angle and shares recovered from a synthetic
+       core), row ``model_agreement``.
+   * - W2
+     - The hold kernel is taken without RF, so the model can show compression where the
+       transistors scale pin and hold charge alike.
+     - high
+     - Not fixed. The model's compression curve is labelled as the model's, and the
+       compression row is judged on the transistors of the ``conversion`` bench.
+     - Row ``compression`` (transistors), model curve against the two transistor points in the
+       datasheet.
+   * - W3
+     - The model bench has no extracted run at -6 dBm.
+     - high
+     - None needed. The ``conversion`` bench runs the whole IP with the extracted core at
+       -6 dBm in four phases at every corner.
+     - Row ``compression``.
+   * - W4
+     - Stepping one hold node moves the gate-bias servo, which senses the average of hp and hm.
+     - medium
+     - The servo of the kernel bench senses a fixed source at the hold level, and the hold
+       steps are differential (hp up, hm down).
+     - ``model/kernel.sp``, row ``model_agreement``.
+   * - W5
+     - Single-pin kernels cut to their own window drop the coupling of the pins into the shared
+       gate buses.
+     - medium
+     - Differential drive through the balun, and each hold node keeps its whole-period
+       response to it.
+     - Row ``model_agreement``.
+   * - W6
+     - The clamp level of the hold nodes is copied from another run, and the followers are not
+       on the hold nodes in the kernel bench.
+     - medium
+     - The level is taken from the bench's own whole-IP run at the same corner, after 30 ns.
+       The followers load the hold only with their gates, whose capacitance the hold AC run
+       includes. Not changed further.
+     - ``model.hold_drift_mv`` printed at every corner.
+   * - W7
+     - The whole-IP run does not check its own settling.
+     - medium
+     - The model bench prints the change of the hold common mode over the last 5 ns.
+     - ``model.hold_drift_mv`` at every corner.
+   * - W8
+     - A systematic IF offset enters the two-phase gain.
+     - medium
+     - The model bench runs the whole IP once without RF and subtracts that IF from each phase.
+       The offset is 0.06 uV at tt.
+     - ``model.if_offset_mv`` at every corner.
+   * - W9
+     - The model's follower is linear, while the transistor follower's input range ends at
+       -0.05 V.
+     - medium
+     - Not fixed. The hold common mode is 0.02 to 0.16 V, and the -6 dBm swing is judged on the
+       transistors.
+     - Rows ``compression`` and ``follower_slope``.
+   * - W10
+     - A quarter RF period is not a whole number of model steps.
+     - low
+     - None needed. The testbench computes the delayed pin voltage from the stimulus at exactly
+       a quarter RF period earlier, and the extraction uses exact phases.
+     - ``tests/test_model.py`` (quadrature alone gives the in-phase gain 90 degrees later).
+   * - W11
+     - The model's spectrum shows no harmonics.
+     - low
+     - Labelled as the spectrum of a model that is linear at constant envelope.
+     - Datasheet text.

@@ -1,0 +1,416 @@
+hoasmix datasheet
+=================
+
+hoasmix is a double-balanced passive sub-sampling downconversion mixer for the receive channel
+of a 24 GHz radar, on IHP SG13G2 with the 1.2 V MOS devices only. It converts 24.0 to
+24.25 GHz RF with the third harmonic of a 7.99 to 8.08 GHz LO into a 25 MHz IF. Each of its
+four paths is two nMOS switches in series, one driven by the LO and one by an inverted,
+delayed copy, so the path conducts only in the short window in which both gates are high.
+The window is formed in the switch core itself, and no logic gate sits in the LO path.
+
+You drive the LO pins from a 0 dBm generator through a 1:2 balun, the RF pins from a 100 ohm
+differential source, and you read the IF from two follower outputs. A 50 uA reference
+current and two static trim pins complete the interface.
+
+Block diagram
+-------------
+
+::
+
+   LO balun   lop  +-----------+ la,lb +-------------+ d1p,d2p +--------------+ hp  +----------+ ifp
+   1:2 ------------| lo_buffer |-------| delay_stage |-------->|  mixer_core  |--+--| follower |---->
+              lom  |  x2       |       |  x2 (P, M)  | d1m,d2m |  drivers,    | CH  +----------+
+              -----|           |       |  trim1:0    |-------->|  8 switches  | hm  +----------+ ifm
+                   +-----------+       +-------------+         |  (drawn)     |--+--| follower |---->
+   RF         rfp ------------------------------------------->|              | CH  +----------+
+   100 ohm    rfm ------------------------------------------->|              |
+              iref ---> bias: vcm, RF terminations     gate_bias: gate levels from a replica
+
+Every switch gate is three inverting stages from its LO pin: the self-biased ``lo_buffer``,
+one inverter of the ``delay_stage`` and the last driver in ``mixer_core``. The gate buses are
+AC-coupled from their drivers, and ``gate_bias`` sets their DC levels from a replica of the
+switch whose source is held at the hold common mode. Path A (rfp to hp) and B (rfm to hm)
+close in the P window, C (rfm to hp) and D (rfp to hm) in the M window half an LO period later.
+Each hold node is a 0.1 pF capacitor that drives a follower into the IF pin.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V, 1.2 V nominal
+   * - vss
+     - ground
+     - ground and substrate
+   * - rfp, rfm
+     - input
+     - RF from a 100 ohm differential source. Each pin is terminated in 50 ohm to vcm, about
+       0.14 VDD.
+   * - lop, lom
+     - input
+     - LO from a 0 dBm, 50 ohm generator through a 1:2 balun. The pins are open (20 kohm to
+       ground), so each sees about 0.55 V.
+   * - ifp, ifm
+     - output
+     - IF follower outputs for up to 2 pF each. The common mode is the hold common mode plus
+       about 0.48 V.
+   * - iref
+     - input
+     - 50 uA reference current, sunk by the IP
+   * - trim1, trim0
+     - input
+     - window trim, static CMOS levels. Code 0 gives the widest window. Tie both high (code 3).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 125 C
+   * - LO
+     - 7.99 to 8.08 GHz, 0 dBm from 50 ohm through a 1:2 balun
+   * - RF
+     - 24.0 to 24.25 GHz, up to -6 dBm from a 100 ohm differential source
+   * - IF
+     - 25 MHz, 2 pF on each output
+   * - Reference
+     - 50 uA into iref
+   * - Trim code
+     - 3 at every corner, chosen once at typical
+
+Using the IP
+------------
+
+Tie trim1 and trim0 to vdd. ``make trim`` chose code 3 at tt as the code whose conduction
+window is nearest 12 ps, and the code is held at every corner. Start the LO before you rely
+on the IF: the self-biased LO buffers and the hold common mode settle with time constants of
+about 6 ns and 5 ns, and the IF common mode is within 5 mV of its final value 19 to 63 ns
+after the supply reaches 90 %. The IF carries the hold common mode plus the level shift of the
+followers, so couple the IF pins to the next stage or reference them to each other.
+
+Performance
+-----------
+
+Every figure below was simulated with the capacitance-only extraction of the drawn
+``mixer_core`` and the schematics of the other blocks, at the trim code of
+``benches/trim.inc``, in these runs of this tree:
+
+* ``signoff sim signoff/hoasmix.toml conversion lo_window --out build/signoff/sheet_a`` at
+  every corner, 30 ns per transient: gain, compression, window and their project rows;
+* ``signoff sim signoff/hoasmix.toml model --out build/signoff/sheet_m`` at every corner: the
+  model rows;
+* ``signoff sim signoff/hoasmix.toml model noise compress0 --out build/signoff/sheet_b``: the
+  noise figure and the 0 dBm row at tt (its model figures are not used, because that run came
+  before the kernel bench's supply was mended);
+* ``signoff sim signoff/hoasmix.toml ifrun --corner tt --out build/signoff/sheet_c``: the
+  25 MHz IF gain.
+
+The other rows come from the whole ``signoff run signoff/hoasmix.toml`` of commit ec12657,
+whose circuits and benches for those rows are unchanged in this tree. The corners are tt
+(1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C)
+and ff_hot (1.32 V, 125 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Conversion gain (``conversion.gain_db``)
+     - at least -12 dB
+     - -4.75 dB
+     - -11.11 dB
+     - -14.89 dB
+     - -7.89 dB
+     - -6.18 dB
+   * - Gain spread over the corners (goal)
+     - at most 4 dB
+     - 10.1 dB
+     -
+     -
+     -
+     -
+   * - Gain at -6 dBm less small-signal gain (``conversion.gain_change_db``)
+     - -1 to +1 dB
+     - +0.11 dB
+     - -3.65 dB
+     - -3.41 dB
+     - -0.10 dB
+     - +0.33 dB
+   * - 25 MHz IF gain, coherent FFT (``ifrun.gain_db``)
+     - at least -12 dB
+     - -5.12 dB
+     -
+     -
+     -
+     -
+   * - Output offset, 30 mismatch samples (``offset.offset_mv``)
+     - 20 mV at 3 sigma
+     - 7.7 mV
+     -
+     -
+     -
+     -
+   * - Supply power (``power.supply_mw``)
+     - at most 30 mW
+     - 4.90 mW
+     -
+     -
+     -
+     -
+   * - Follower phase margin into 2 pF, worst hold level (``follower_loop.pm_deg``)
+     - at least 50 deg
+     - 69.7 deg
+     - 71.5 deg
+     - 75.1 deg
+     - 62.0 deg
+     - 65.2 deg
+   * - Start-up of the IF common mode (``startup.settle_ns``)
+     - at most 200 ns
+     - 54.1 ns
+     - 51.2 ns
+     - 63.1 ns
+     - 18.8 ns
+     - 38.7 ns
+   * - Model gain less transistor gain (``model.gain_error_db``)
+     - -1 to +1 dB
+     - +0.33 dB
+     - +0.23 dB
+     - -0.19 dB
+     - +0.29 dB
+     - +0.50 dB
+   * - Noise figure, single sideband, estimate (``noise.nf_ssb_db``, stretch)
+     - at most 20 dB
+     - 37.7 dB
+     -
+     -
+     -
+     -
+   * - Gain at 0 dBm less small-signal gain (``compress0.gain_change_db``, stretch)
+     - -1 to +1 dB
+     - -0.90 dB
+     -
+     -
+     -
+     -
+
+The project adds rows of its own. Their figures come from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Conduction window (``lo_window.window_ps``)
+     - 2 to 15 ps
+     - 11.65 ps
+     - 11.53 ps
+     - 2.05 ps
+     - 15.47 ps
+     - 12.40 ps
+   * - Window at typical with the chosen code (``trim_window``)
+     - 11 to 14 ps
+     - 11.65 ps
+     -
+     -
+     -
+     -
+   * - Narrowest step between trim codes (``lo_window.code_step_min_ps``)
+     - at least 0.5 ps
+     - 1.34 ps
+     - 1.24 ps
+     - 1.44 ps
+     - 1.35 ps
+     - 1.08 ps
+   * - Second window (``lo_window.second_window_ps``)
+     - at most 0.1 ps
+     - 0 ps
+     - 0 ps
+     - 0 ps
+     - 0 ps
+     - 0 ps
+   * - Gate swing with the LO 3 dB low (``lo_window.low_lo_swing``)
+     - at least 0.95 of VDD
+     -
+     - 0.067
+     -
+     -
+     -
+   * - Hold common mode (``conversion.hold_cm_v``)
+     - -0.05 to 0.30 V
+     - 0.043 V
+     - 0.132 V
+     - 0.157 V
+     - 0.035 V
+     - 0.021 V
+   * - RF power at -6 dBm into a matched load (``conversion.rf_level_large_dbm``)
+     - -6.1 to -5.9 dBm
+     - -6.01 dBm
+     - -6.01 dBm
+     - -6.01 dBm
+     - -6.01 dBm
+     - -6.01 dBm
+   * - Follower DC slope (``follower_loop.slope_min``)
+     - at least 0.9
+     - 0.977
+     - 0.957
+     - 0.964
+     - 0.979
+     - 0.978
+   * - Gate bias servo phase margin, supply and temperature ends (``gate_bias_loop.pm_deg``)
+     - at least 50 deg
+     - 55.7 deg
+     - 53.1 deg
+     - 53.1 deg
+     - 56.7 deg
+     - 56.7 deg
+   * - Windows per LO period after start-up (``startup.windows_per_period``)
+     - 0.99 to 1.01
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - Windows per LO period after a disturbance (``lo_divide.windows_per_period``)
+     - 0.99 to 1.01
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the ``noise`` bench folds a ``.noise`` analysis of the open P window
+over the LO harmonics with the conduction shape of the window. The switches and the follower
+make almost all of the added noise.
+
+The gain, compression, spread, window and gate-swing rows miss at the slow corners, where the
+gates swing only 0.3 to 0.5 V and the lower gate peaks only 5 to 50 mV above the turn-on level
+of the switches. ``doc/design_notes.rst`` records the attempts. The list of open items is
+``signoff/pending``.
+
+Curves
+------
+
+.. image:: gain_corners.png
+
+Conversion gain of the transistors and of the model at each corner, from the ``model`` bench.
+
+.. image:: window_codes.png
+
+Conduction window against trim code at each corner, from the ``lo_window`` bench. The gain
+was simulated at code 3 only.
+
+.. image:: compression_tt.png
+
+Gain against input level at tt. The curve is the model's (``make model-curves``), the two
+points are the transistors' from the ``conversion`` bench.
+
+.. image:: spectrum_tt.png
+
+IF spectrum of the model at tt for -30 dBm at 24.100 GHz against an 8.025 GHz LO.
+
+.. image:: ifrun_tt.png
+
+Differential IF of the transistors at tt over the coherent 40 ns record of the ``ifrun``
+bench, -30 dBm at 24.100 GHz.
+
+.. image:: window_tt.png
+
+Switch gates of the P pair at tt with the turn-on level of the replica, from the
+``lo_window`` bench.
+
+.. image:: mixer_core_layout.png
+
+The drawn switch core (33.0 by 14.4 um).
+
+Model
+-----
+
+``model/hoasmix.sv`` is a real-number SystemVerilog model of the sampling core that runs in
+Verilator. ``doc/architecture.rst`` gives its equations. Its parameters come from block
+simulations of the extracted netlist at one corner, which the ``model`` bench makes and writes
+to ``model.params`` in its run folder. To run the model on a parameter file:
+
+::
+
+   make model
+   python3 model/run_model.py gain PARAMS --h-mag H --h-deg DEG
+   make model-curves RUN=build/signoff/hoasmix CORNER=tt
+
+The model bench compares the model with a whole-IP transient of the transistors at the same
+corner, both at -30 dBm in two RF phases, 30 ns long, from the last 8 LO periods. The
+transistor IF of a third run without RF is subtracted from each phase (it is under 0.3 uV at
+every corner). The figures come from ``signoff sim signoff/hoasmix.toml model --out
+build/signoff/sheet_m``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model
+     - Difference
+     - Hold level
+     - Its change over the last 5 ns
+   * - tt
+     - -4.75 dB
+     - -4.43 dB
+     - +0.33 dB
+     - 0.043 V
+     - -0.76 mV
+   * - ss_cold
+     - -11.11 dB
+     - -10.89 dB
+     - +0.23 dB
+     - 0.132 V
+     - +0.39 mV
+   * - ss_hot
+     - -14.89 dB
+     - -15.08 dB
+     - -0.19 dB
+     - 0.157 V
+     - +2.13 mV
+   * - ff_cold
+     - -7.89 dB
+     - -7.59 dB
+     - +0.29 dB
+     - 0.035 V
+     - -0.15 mV
+   * - ff_hot
+     - -6.18 dB
+     - -5.68 dB
+     - +0.50 dB
+     - 0.021 V
+     - -0.80 mV
+
+``make model-curves RUN=build/signoff/sheet_m`` ran the model of tt for the 25 MHz IF and
+the compression curve. The coherent FFT of the model's IF gives -4.97 dB, against -5.12 dB
+from the transistors' ``ifrun`` bench, and its largest spur is 50.6 dB below the IF. The
+compression run failed: the model's gain rises by 1.1 dB from -40 to +6 dBm and never falls,
+so the fit gives no input 1 dB compression point and the target ends with an error. The
+transistors give +0.11 dB at -6 dBm and -0.90 dB at 0 dBm. The model takes its hold term
+without RF, so it does not scale the hold charge with the RF level as the transistors do
+(W2 in ``doc/design_review.rst``). Use the model for the small-signal gain and the IF
+response, not for compression. Its follower is linear and its spectrum shows no harmonics.

@@ -115,7 +115,9 @@ Every figure below was simulated with the capacitance-only extraction of the dra
   noise figure and the 0 dBm row at tt (its model figures are not used, because that run came
   before the kernel bench's supply was mended);
 * ``signoff sim signoff/hoasmix.toml ifrun --corner tt --out build/signoff/sheet_c``: the
-  25 MHz IF gain.
+  25 MHz IF gain;
+* ``signoff sim signoff/hoasmix.toml trim_window --corner tt``: the window at typical with the
+  chosen code.
 
 The other rows come from the whole ``signoff run signoff/hoasmix.toml`` of commit ec12657,
 whose circuits and benches for those rows are unchanged in this tree. The corners are tt
@@ -229,7 +231,7 @@ The project adds rows of its own. Their figures come from the same runs.
      - 2.05 ps
      - 15.47 ps
      - 12.40 ps
-   * - Window at typical with the chosen code (``trim_window``)
+   * - Window at typical with the chosen code (``trim_window.window_ps``)
      - 11 to 14 ps
      - 11.65 ps
      -

@@ -148,7 +148,10 @@ read -5.72 dB at 12 ns and -4.75 dB at 30 ns, and at ss_cold -14.2 and -11.1 dB.
 bench now runs 30 ns, as the plan had it, and reads its hold level from 29 to 30 ns. At 30 ns the
 hold common mode still moves by 0.15 to 2.1 mV over the last 5 ns (``model.hold_drift_mv``),
 most at ss_hot. The ifrun bench starts its FFT at 8 ns and was not changed. The crossed-corner
-table below is from 12 ns runs.
+table below is from 12 ns runs. The longer runs and the model bench took CI from 19 to 53
+minutes on 8 cores, against the 30 minutes it aims at. A clean-clone CI of that tree spent
+623 s on the planted faults, most of it rerunning the five transients of ``lo_window`` for the
+delay-stage fault, which is now aimed at the one-transient ``trim_window`` bench.
 
 Model agreement
 ---------------

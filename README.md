@@ -45,7 +45,7 @@ no DRC error in the kit's KLayout deck, an LVS match, and a DC track gain on the
 core within its row. The planted layout fault, which joins the G1 and G2 buses of P and M, is
 caught by LVS. The planted circuit faults are a follower whose Miller capacitor returns to
 vss, caught by the phase margin row, and a delay stage whose starving mirror is fed from vdd,
-caught by the row ``trim_window``.
+caught by the row `trim_window`.
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
@@ -68,8 +68,13 @@ bash .ci/run
 `make netlists`, the core layout with `make layout` and the model with `make model`, then
 runs `make check`, which is `python3 -m pytest -q tests` followed by `signoff run` on
 `signoff/hoasmix.toml` and `signoff/core.toml` side by side, and prints `signoff/pending`.
-A run of the previous tree (commit ec12657) in a clean clone took 1141 s on 8 cores. It ended
-SIGNOFF OPEN for the top level and SIGNOFF PASS for the core.
+A run of commit 89e928c in a clean clone with an empty HOME took 3191 s (53 minutes) on 8
+cores, over the 30 minutes that CI aims at. It ended SIGNOFF OPEN for the top level and
+SIGNOFF PASS for the core. The zero-IF transients run 30 ns each, because at 12 ns the hold
+common mode was still settling, and a whole-IP transient advances only about 0.3 ns per CPU
+second. The planted faults took 623 s of that run, most of it the delay-stage fault rerunning
+the five transients of `lo_window` at tt. That fault is now aimed at the one-transient
+`trim_window` bench.
 
 Other make targets, not run by CI: `make trim` picks the trim code at tt (target 12 ps) and
 writes `benches/trim.inc`, `make crossed` runs the shortest bench of each block at the

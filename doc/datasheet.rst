@@ -307,9 +307,9 @@ silent in transient, so the ``noise`` bench folds a ``.noise`` analysis of the o
 over the LO harmonics with the conduction shape of the window. The switches and the follower
 make almost all of the added noise.
 
-The gain, compression, spread, window and gate-swing rows miss at the slow corners, where the
-gates swing only 0.3 to 0.5 V and the lower gate peaks only 5 to 50 mV above the turn-on level
-of the switches. ``doc/design_notes.rst`` records the attempts. The list of open items is
+The gain, compression, spread and gate-swing rows miss at the slow corners, where the gates
+swing only 0.3 to 0.5 V and the lower gate peaks only 5 to 50 mV above the turn-on level of
+the switches. The window row misses at ff_cold, where the window is 15.47 ps. ``doc/design_notes.rst`` records the attempts. The list of open items is
 ``signoff/pending``.
 
 Curves

@@ -11,8 +11,9 @@ Every gate is three inverting stages from its LO pin. The gate buses are AC-coup
 their last drivers, and a replica of the switch, held at the hold common mode by a small servo,
 sets their DC levels, so the gates cross at the turn-on level of the switches at every corner.
 The switch core and its last drivers are drawn in Magic and simulated from their extraction.
-The design converts at tt and the fast corners but loses gain at the slow corners. The open
-rows are listed in `signoff/pending`, and `doc/design_notes.rst` explains them.
+The design converts at tt and the fast corners but loses gain at the slow corners, and at
+ss_hot it misses the gain limit. The open rows are listed in `signoff/pending`, and
+`doc/design_notes.rst` explains them.
 
 ## Block diagram
 
@@ -37,8 +38,8 @@ switch core and name their runs.
 
 At 30 ns the gain is -4.75 dB at tt, -11.1 dB at ss_cold, -14.9 dB at ss_hot, -7.89 dB at
 ff_cold and -6.18 dB at ff_hot, so the gain row misses at ss_hot, and compression misses at
-both slow corners. The real-number model agrees with the transistors to within -0.19 to +0.50 dB at
-every corner. The noise figure, a stretch row, is estimated at 37.7 dB at tt.
+both slow corners. The real-number model's gain lies -0.19 to +0.50 dB from the transistors'
+at the five corners. The noise figure, a stretch row, is estimated at 37.7 dB at tt.
 
 The drawn core has its own configuration, `signoff/core.toml`. Its run ends in SIGNOFF PASS:
 no DRC error in the kit's KLayout deck, an LVS match, and a DC track gain on the extracted

@@ -123,7 +123,8 @@ Departures from the plan
   corners.
 * The model's kernel acts on the pin voltage in phase and in quadrature and has a separate
   hold term, where the plan had one conductance kernel acting on the difference of pin and
-  hold. At tt the two windows of a hold node take 7.9 fF of charge per volt of hold voltage
+  hold. At tt (kernels of ``signoff sim signoff/hoasmix.toml model``, extracted core) the two
+  windows of a hold node take 7.9 fF of charge per volt of hold voltage
   but deliver only 4.8 fF per volt of differential pin voltage at 24 GHz, and the charge that
   reaches the hold as a window opens was set by the pin before it flows. One kernel taken from
   DC steps missed the transistor gain by 13 dB at ss_hot (design notes).

@@ -198,7 +198,8 @@ model gain less transistor gain. The first two forms were compared with 12 ns tr
      - +0.50 dB
 
 Form 1 failed because a window takes more charge from its hold node per volt than it delivers
-per volt of pin voltage: at tt the two windows of a hold node take 7.9 fF per volt of hold
+per volt of pin voltage. In the kernels of the form 4 runs (extracted core), at tt the two
+windows of a hold node take 7.9 fF per volt of hold
 voltage and deliver 4.8 fF per volt of differential pin voltage at 24 GHz, a ratio of 0.61.
 At ss_cold and ss_hot the ratio is 0.26 and 0.19, which is where the slow corners lose their
 gain. A kernel taken from DC steps also places the charge where it flows, while the middle

@@ -17,7 +17,8 @@ class Record(dict):
         self.path = path
 
 
-def read_wrdata(path):
+def read_wrdata(path, axis="time"):
+    # AC records from wrdata start with frequency instead of time
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
@@ -28,8 +29,8 @@ def read_wrdata(path):
 
     # parse header
     names = [name.lower() for name in lines[0][1].split()]
-    if names[0] != "time":
-        raise MeasureError(f"{path}: header must start with 'time', found '{names[0]}'")
+    if names[0] != axis:
+        raise MeasureError(f"{path}: header must start with '{axis}', found '{names[0]}'")
     duplicates = sorted({name for name in names if names.count(name) > 1})
     if duplicates:
         raise MeasureError(f"{path}: repeated column names {', '.join(duplicates)}")
@@ -50,14 +51,14 @@ def read_wrdata(path):
         row, column = np.argwhere(bad)[0]
         raise MeasureError(f"{path}: line {numbers[row]} holds a non-finite value in '{names[column]}'")
 
-    # check time axis
+    # check the axis
     time = table[:, 0]
     steps = np.diff(time)
     if (steps < 0).any():
         row = int(np.argmax(steps < 0)) + 1
-        raise MeasureError(f"{path}: time runs backwards at line {numbers[row]}")
+        raise MeasureError(f"{path}: {axis} runs backwards at line {numbers[row]}")
     if time[-1] <= time[0]:
-        raise MeasureError(f"{path}: record spans no time")
+        raise MeasureError(f"{path}: record spans no {axis}")
 
     return Record(path, {name: table[:, index].copy() for index, name in enumerate(names)})
 

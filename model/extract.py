@@ -19,6 +19,11 @@ PATH_NODES = {"A": ("rfp", "hp"), "B": ("rfm", "hm"), "C": ("rfm", "hp"), "D": (
 PATH_WINDOW = {"A": "P", "B": "P", "C": "M", "D": "M"}
 HOLDS = ("hp", "hm")
 
+
+def partner(path):
+    # the other path into the same hold node
+    return next(name for name in PATHS if name != path and PATH_NODES[name][1] == PATH_NODES[path][1])
+
 # RF amplitudes at the pins for the pin kernels, and hold steps for the hold kernels
 AMPLITUDES_V = (0.01, 0.05, 0.1, 0.15, 0.2, 0.3)
 HOLD_STEPS_V = (-0.03, -0.01, 0.01, 0.03)
@@ -227,23 +232,16 @@ def extract_kernels(record, schedule, points, drive, mid_c):
 
             # The model shares each middle node at its window start; take both shares of this
             # hold node out, the other path's with the sign of rfm.
-            other = next(name for name in PATHS if name != path and PATH_NODES[name][1] == hold)
             in_phase[:, starts[path]] -= mid_c / step
-            in_phase[:, starts[other]] += mid_c / step
-        kernels[path] = Kernels(amplitudes, in_phase, quadrature, hold_tables[hold], starts[path])
+            in_phase[:, starts[partner(path)]] += mid_c / step
 
-    # A hold step moves both paths into that node; each owns the columns from its own
-    # window start to the other's, less its middle-node share.
-    for path in PATHS:
-        hold = PATH_NODES[path][1]
-        other = next(name for name in PATHS if name != path and PATH_NODES[name][1] == hold)
-        mask = np.zeros(points, dtype=bool)
-        column = starts[path]
-        while column != starts[other]:
-            mask[column] = True
-            column = (column + 1) % points
-        kernels[path].hold = hold_tables[hold] * mask
-        kernels[path].hold[starts[path]] -= mid_c / step
+        # A hold step moves both paths into that node; each owns the columns from its own
+        # window start to the other's, less its middle-node share.
+        owned = (np.arange(points) - starts[path]) % points \
+            < (starts[partner(path)] - starts[path]) % points
+        hold_kernel = hold_tables[hold] * owned
+        hold_kernel[starts[path]] -= mid_c / step
+        kernels[path] = Kernels(amplitudes, in_phase, quadrature, hold_kernel, starts[path])
 
     for hold in HOLDS:
         path = next(name for name in PATHS if PATH_NODES[name] == ("rfp", hold))
@@ -333,28 +331,12 @@ class Hold:
     follower_pole: float
 
 
-def read_table(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: needs a header and at least 2 rows")
-    header = [name.lower() for name in lines[0].split()]
-    missing = [name for name in names if name not in header]
+def read_hold(path, if_freq=25e6):
+    record = waves.read_wrdata(path, axis="frequency")
+    missing = [name for name in ("hold_y_re", "hold_y_im", "follower_re", "follower_im")
+               if name not in record]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError:
-        raise MeasureError(f"{path}: rows are not a numeric table") from None
-    if table.shape[1] != len(header) or not np.isfinite(table).all():
-        raise MeasureError(f"{path}: rows do not match the header or hold non-finite values")
-    return {name: table[:, header.index(name)] for name in names}
-
-
-def read_hold(path, if_freq=25e6):
-    record = read_table(path, ["frequency", "hold_y_re", "hold_y_im", "follower_re", "follower_im"])
     frequency = record["frequency"]
     admittance = record["hold_y_im"]
     hold_c = float(np.interp(if_freq, frequency, admittance / (2 * math.pi * frequency)))

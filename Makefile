@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS = lo_buffer delay_stage mixer_core gate_bias follower bias
+CELLS = lo_buffer delay_stage driver_bias mixer_core amplitude_loop gate_bias hold_loop follower bias
 NETLISTS = $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists test signoff check trim ifrun plots layout crossed clean model model-curves

@@ -14,19 +14,20 @@ xlobalun lo_gen lop lom lo_balun
 * M phase, the cell itself, with the two delay stage inputs as its load
 xbuffer_m lom outm vdd 0 lo_buffer
 cwire_m outm 0 10f
-xload_mn load_m outm 0 0 sg13_lv_nmos w=4.6u l=0.13u ng=2 m=1 as=1.564p ad=0.782p ps=10.56u pd=5.28u
-xload_mp load_m outm vdd vdd sg13_lv_pmos w=10.12u l=0.13u ng=4 m=1 as=3.4408p ad=1.7204p ps=21.6u pd=10.8u
+xload_mn load_m outm 0 0 sg13_lv_nmos w=6.9u l=0.13u ng=2 m=1 as=2.346p ad=1.173p ps=15.16u pd=7.58u
+xload_mp load_m outm vdd vdd sg13_lv_pmos w=15.18u l=0.13u ng=4 m=1 as=3.87p ad=2.58p ps=26.3u pd=17.54u
 
 * P phase, a copy of cells/lo_buffer.sch with its self-bias loop opened at the gate.
 * The loop sits inside the cell, so the copy must be kept equal to the schematic.
-xopen_rdc lop 0 0 rhigh w=0.5e-6 l=6e-6 m=1 b=0
+xopen_rtop vdd lop 0 rhigh w=0.5e-6 l=12e-6 m=1 b=0
+xopen_rbottom lop 0 0 rhigh w=0.5e-6 l=12e-6 m=1 b=0
 xopen_cin lop open_return cap_cmim w=14.1e-6 l=14.1e-6 m=1
 xopen_rfb outp open_return 0 rhigh w=0.5e-6 l=6e-6 m=1 b=0
 xopen_mp outp open_gate vdd vdd sg13_lv_pmos w=10.12u l=0.13u ng=2 m=1 as=3.4408p ad=1.7204p ps=21.6u pd=10.8u
 xopen_mn outp open_gate 0 0 sg13_lv_nmos w=4.6u l=0.13u ng=2 m=1 as=1.564p ad=0.782p ps=10.56u pd=5.28u
 cwire_p outp 0 10f
-xload_pn load_p outp 0 0 sg13_lv_nmos w=4.6u l=0.13u ng=2 m=1 as=1.564p ad=0.782p ps=10.56u pd=5.28u
-xload_pp load_p outp vdd vdd sg13_lv_pmos w=10.12u l=0.13u ng=4 m=1 as=3.4408p ad=1.7204p ps=21.6u pd=10.8u
+xload_pn load_p outp 0 0 sg13_lv_nmos w=6.9u l=0.13u ng=2 m=1 as=2.346p ad=1.173p ps=15.16u pd=7.58u
+xload_pp load_p outp vdd vdd sg13_lv_pmos w=15.18u l=0.13u ng=4 m=1 as=3.87p ad=2.58p ps=26.3u pd=17.54u
 
 * Probes in the break, zero at dc, so the operating point is that of the closed cell.
 * A voltage and a current injection give the exact loop gain of a bilateral loop.

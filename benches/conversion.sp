@@ -9,6 +9,7 @@
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm) v(xdut.vcm) v(vdd) v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m)
++ v(xdut.xhold.ctl) v(xdut.xamplitude.actl)
 
 * small signal, two phases
 foreach phase 0 90
@@ -26,6 +27,15 @@ meas tran vcm_level avg v(xdut.vcm) from=29n to=30n
 let hold_offset_mv = 1000*(vcm_level - hold_level)
 echo "vcm_v = $&vcm_level"
 echo "hold_offset_mv = $&hold_offset_mv"
+
+* control levels of the two loops, and the ripple of the amplitude loop
+meas tran hold_ctl avg v(xdut.xhold.ctl) from=29n to=30n
+meas tran amplitude_ctl avg v(xdut.xamplitude.actl) from=29n to=30n
+meas tran amplitude_ctl_pp pp v(xdut.xamplitude.actl) from=25n to=30n
+let amplitude_ripple_mv = 1000*amplitude_ctl_pp
+echo "hold_ctl_v = $&hold_ctl"
+echo "amplitude_ctl_v = $&amplitude_ctl"
+echo "amplitude_ripple_mv = $&amplitude_ripple_mv"
 alter vreplica_source dc = $&hold_level
 dc vreplica_gate 0.2 1.2 0.004
 let replica_current = -i(vreplica_drain)

@@ -19,24 +19,16 @@
 * supply
 vsupply vdd 0 {vdd}
 
-* LO phases; d2 follows the opposite phase by the skew, so a window opens for
-* about the skew plus the edge overlap. Both phases at once would sample rfp and
-* rfm alike and cancel a DC difference, so each phase runs alone and the idle
-* pair stays at rest.
-vs1p s1p 0 pulse(0 {vdd*run_p} 0 {edge} {edge} {lo_period/2 - edge} {lo_period})
-vs2p s2p 0 pulse(0 {vdd*run_p} {lo_period/2 + skew} {edge} {edge} {lo_period/2 - edge} {lo_period})
-vs1m s1m 0 pulse(0 {vdd*run_m} {lo_period/2} {edge} {edge} {lo_period/2 - edge} {lo_period})
-vs2m s2m 0 pulse(0 {vdd*run_m} {skew} {edge} {edge} {lo_period/2 - edge} {lo_period})
-
-* kit inverters in front of the last drivers, sized as the delay stage output
-.subckt bench_inverter in out vdd vss
-xmp out in vdd vdd sg13_lv_pmos w=5.06u l=0.13u ng=2 m=1 as=1.7204p ad=0.8602p ps=11.48u pd=5.74u
-xmn out in vss vss sg13_lv_nmos w=2.3u l=0.13u ng=1 m=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
-.ends
-xi1p s1p d1p vdd 0 bench_inverter
-xi2p s2p d2p vdd 0 bench_inverter
-xi1m s1m d1m vdd 0 bench_inverter
-xi2m s2m d2m vdd 0 bench_inverter
+* Drivers off: nstarve, the driver inputs and the pair gates are tied to 0 V,
+* and the bench pulses the drains in their place. The pulses reach the gate
+* buses through the coupling capacitors as the tanks would. o2 follows the
+* opposite phase by the skew, so a window opens for about the skew plus the
+* edge overlap. Both phases at once would sample rfp and rfm alike and cancel a
+* DC difference, so each phase runs alone and the idle pair stays at rest.
+vo1p o1p 0 pulse(0 {vdd*run_p} 0 {edge} {edge} {lo_period/2 - edge} {lo_period})
+vo2p o2p 0 pulse(0 {vdd*run_p} {lo_period/2 + skew} {edge} {edge} {lo_period/2 - edge} {lo_period})
+vo1m o1m 0 pulse(0 {vdd*run_m} {lo_period/2} {edge} {edge} {lo_period/2 - edge} {lo_period})
+vo2m o2m 0 pulse(0 {vdd*run_m} {skew} {edge} {edge} {lo_period/2 - edge} {lo_period})
 
 * gate bus bias, 50 kohm each; the idle pair is held at 0 V so its paths stay off
 vbias_p bias_p 0 {bias*run_p}
@@ -53,7 +45,7 @@ rrfp rfp_source rfp 50
 rrfm rfm_source rfm 50
 
 * device and hold capacitors, 0.3 pF each
-xdut d1p d2p d1m d2m g1p g2p g1m g2m rfp rfm hp hm vdd 0 mixer_core
+xdut 0 0 0 0 0 0 0 0 0 o1p o2p o1m o2m g1p g2p g1m g2m rfp rfm hp hm vdd 0 mixer_core
 xholdp hp 0 cap_cmim w=14.1u l=14.1u m=1
 xholdm hm 0 cap_cmim w=14.1u l=14.1u m=1
 

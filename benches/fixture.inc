@@ -38,5 +38,6 @@ xdut vdd 0 rfp rfm lop lom ifp ifm iref trim1 trim0 hoasmix
 cifp ifp 0 2p
 cifm ifm 0 2p
 
-* start the floating hold nodes near the level the windows give them
-.ic v(xdut.hp)={0.12*vdd} v(xdut.hm)={0.12*vdd}
+* Suggest the hold common mode for the operating point, where the hold loop sets it. A forced
+* level would leave the loop's integrator wound up at the start of every run.
+.nodeset v(xdut.hp)={0.14*vdd} v(xdut.hm)={0.14*vdd}

@@ -12,15 +12,15 @@ xbias iref nstarve pbias vcm rfp rfm vdd 0 bias
 vhold hold 0 0.03
 
 * the cell itself, for the operating point check
-xcell nstarve hold hold g1p g2p g1m g2m vdd 0 gate_bias
+xcell nstarve hold hold g1p g2p g1m g2m vdd 0 level1 gate_bias
 
 * A copy of cells/gate_bias.sch with the servo loop opened at the sink gate.
 * The loop sits inside the cell, so the copy must be kept equal to the schematic.
 xopen_mrn open_mirror nstarve 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xopen_mrd open_mirror open_mirror vdd vdd sg13_lv_pmos w=8.8u l=0.5u ng=1 m=1 as=2.992p ad=2.992p ps=18.28u pd=18.28u
 xopen_mrs open_level2 open_mirror vdd vdd sg13_lv_pmos w=9.6u l=0.5u ng=2 m=1 as=3.264p ad=1.632p ps=20.56u pd=10.28u
-xopen_roff open_level2 open_level1 0 rppd w=4e-6 l=5.6e-6 m=1 b=0
-xopen_mrep open_level1 open_level1 open_source 0 sg13_lv_nmos w=8u l=0.13u ng=4 m=1 as=2.04p ad=1.36p ps=14.04u pd=9.36u
+xopen_roff open_level2 open_level1 0 rppd w=4e-6 l=16.8e-6 m=1 b=0
+xopen_mrep open_level1 open_level1 open_source 0 sg13_lv_nmos w=12u l=0.13u ng=6 m=1 as=2.38p ad=2.04p ps=17.36u pd=16.32u
 xopen_cl1 open_level1 0 cap_cmim w=8e-6 l=8e-6 m=1
 xopen_cl2 open_level2 0 cap_cmim w=8e-6 l=8e-6 m=1
 xopen_mtl open_tail open_mirror vdd vdd sg13_lv_pmos w=8.8u l=0.5u ng=1 m=1 as=2.992p ad=2.992p ps=18.28u pd=18.28u
@@ -33,9 +33,9 @@ xopen_msk open_source open_gate 0 0 sg13_lv_nmos w=40u l=0.13u ng=4 m=1 as=10.2p
 xopen_cd open_drive 0 cap_cmim w=31.6e-6 l=31.6e-6 m=1
 xopen_cs open_source 0 cap_cmim w=8e-6 l=8e-6 m=1
 xopen_rs open_source 0 0 rppd w=1e-6 l=30e-6 m=1 b=0
-xopen_rbg1p open_level1 open_g1p 0 rhigh w=0.5e-6 l=6e-6 m=1 b=0
+xopen_rbg1p open_level2 open_g1p 0 rhigh w=0.5e-6 l=6e-6 m=1 b=0
 xopen_rbg2p open_level2 open_g2p 0 rhigh w=0.5e-6 l=6e-6 m=1 b=0
-xopen_rbg1m open_level1 open_g1m 0 rhigh w=0.5e-6 l=6e-6 m=1 b=0
+xopen_rbg1m open_level2 open_g1m 0 rhigh w=0.5e-6 l=6e-6 m=1 b=0
 xopen_rbg2m open_level2 open_g2m 0 rhigh w=0.5e-6 l=6e-6 m=1 b=0
 
 * probes in the break, zero at dc

@@ -30,8 +30,8 @@ xrfbalun rf_gen rfp rfm rf_balun
 cwire_rfp rfp 0 20f
 cwire_rfm rfm 0 20f
 
-* switch core with the P window open, driver inputs tied low
-xcore 0 0 0 0 g1p g2p g1m g2m rfp rfm hp hm vdd 0 mixer_core
+* switch core with the P window open, drivers off
+xcore 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd g1p g2p g1m g2m rfp rfm hp hm vdd 0 mixer_core
 vg1p g1p 0 {g1p_top}
 vg2p g2p 0 {g2p_top}
 vg1m g1m 0 0

@@ -25,17 +25,17 @@ C {lab_pin.sym} 620 -430 0 1 {name=l10 lab=level2}
 C {lab_pin.sym} 580 -460 0 0 {name=l11 lab=mirror}
 C {lab_pin.sym} 620 -460 0 1 {name=l12 lab=vdd}
 T {54 uA, four switch units} 660 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -340 0 0 {name=ROFF w=4e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -340 0 0 {name=ROFF w=4e-6 l=16.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -370 0 1 {name=l13 lab=level2}
 C {lab_pin.sym} 600 -310 0 1 {name=l14 lab=level1}
-T {20 mV, G2 level above G1} 640 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -220 0 0 {name=MREP l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=1.36p ps=14.04u pd=9.36u
+T {60 mV, bus mean at the turn-on level} 640 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -220 0 0 {name=MREP l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=2.38p ad=2.04p ps=17.36u pd=16.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -250 0 1 {name=l15 lab=level1}
 C {lab_pin.sym} 620 -190 0 1 {name=l16 lab=source}
 C {lab_pin.sym} 580 -220 0 0 {name=l17 lab=level1}
 C {lab_pin.sym} 620 -220 0 1 {name=l18 lab=vss}
-T {four copies of a switch at 13.5 uA each} 660 -230 0 0 0.2 0.2 {}
+T {six switch units at 9 uA each} 660 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -220 0 0 {name=CL1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -250 0 1 {name=l19 lab=level1}
 C {lab_pin.sym} 900 -190 0 1 {name=l20 lab=vss}
@@ -104,13 +104,13 @@ C {lab_pin.sym} 1500 30 0 1 {name=l56 lab=vss}
 T {8 k, sets the source node impedance for the servo} 1540 -10 0 0 0.2 0.2 {}
 T {Gate bus bias} -200 260 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 360 0 0 {name=RBG1P w=0.5e-6 l=6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 330 0 1 {name=l57 lab=level1}
+C {lab_pin.sym} 0 330 0 1 {name=l57 lab=level2}
 C {lab_pin.sym} 0 390 0 1 {name=l58 lab=g1p}
 C {sg13g2_pr/rhigh.sym} 300 360 0 0 {name=RBG2P w=0.5e-6 l=6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 330 0 1 {name=l59 lab=level2}
 C {lab_pin.sym} 300 390 0 1 {name=l60 lab=g2p}
 C {sg13g2_pr/rhigh.sym} 600 360 0 0 {name=RBG1M w=0.5e-6 l=6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 330 0 1 {name=l61 lab=level1}
+C {lab_pin.sym} 600 330 0 1 {name=l61 lab=level2}
 C {lab_pin.sym} 600 390 0 1 {name=l62 lab=g1m}
 C {sg13g2_pr/rhigh.sym} 900 360 0 0 {name=RBG2M w=0.5e-6 l=6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 330 0 1 {name=l63 lab=level2}
@@ -125,3 +125,4 @@ C {iopin.sym} -600 -700 0 0 {name=p6 lab=g1m}
 C {iopin.sym} -600 -680 0 0 {name=p7 lab=g2m}
 C {iopin.sym} -600 -660 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -600 -640 0 0 {name=p9 lab=vss}
+C {opin.sym} -600 -620 0 0 {name=p10 lab=level1}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 0 80 0 {}
-L 4 -80 200 80 200 {}
-L 4 -80 0 -80 200 {}
-L 4 80 0 80 200 {}
+L 4 -80 220 80 220 {}
+L 4 -80 0 -80 220 {}
+L 4 80 0 80 220 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=nstarve dir=in}
 L 4 -100 20 -80 20 {}
 T {nstarve} -75 14 0 0 0.15 0.15 {}
@@ -38,5 +38,8 @@ T {vdd} -75 154 0 0 0.15 0.15 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=vss dir=inout}
 L 4 -100 180 -80 180 {}
 T {vss} -75 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=level1 dir=out}
+L 4 -100 200 -80 200 {}
+T {level1} -75 194 0 0 0.15 0.15 {}
 T {@symname} -40 -20 0 0 0.25 0.25 {}
-T {@name} -40 205 0 0 0.2 0.2 {}
+T {@name} -40 225 0 0 0.2 0.2 {}

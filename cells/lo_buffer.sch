@@ -5,10 +5,19 @@ V {}
 S {}
 E {}
 T {Self-biased input inverter} -200 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} -300 -100 0 0 {name=RDC w=0.5e-6 l=6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -500 -100 0 0 {name=RTOP w=0.5e-6 l=12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -130 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} -500 -70 0 1 {name=l16 lab=lo}
+T {Pin bias to mid supply, 40 k.
+Keeps the LO trough above vss,
+so no pad or ESD junction on
+the pin can clip it.} -560 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -300 -100 0 0 {name=RBOTTOM w=0.5e-6 l=12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -130 0 1 {name=l1 lab=lo}
 C {lab_pin.sym} -300 -70 0 1 {name=l2 lab=vss}
-T {DC reference for the open pin, 20 k} -260 -110 0 0 0.2 0.2 {}
+T {Lower half of the pin bias.
+With RTOP the LO sees 20 k,
+as with one resistor to vss.} -340 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=CIN model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -130 0 1 {name=l3 lab=lo}
 C {lab_pin.sym} -100 -70 0 1 {name=l4 lab=gate}

@@ -12,54 +12,75 @@ extracted switch core and the other blocks as schematics.
 LO path
 -------
 
-Every switch gate is three inverting stages from its LO pin: the self-biased ``lo_buffer``,
-one inverter of the ``delay_stage`` and the last driver in ``mixer_core``. The LO pins are not
-terminated. Each pin has a 20 kohm rhigh to ground for its DC level and couples through
-0.3 pF into one inverter (n 4.6 um, p 10.12 um) self-biased by 20 kohm, so ``la`` follows lop
-and ``lb`` follows lom. Each buffer drives two inverters of half its size, a fan-out of 1. The
-bench balun is 1:2, so the open pins see about 0.55 V per side from the 0 dBm, 50 ohm
-generator.
+Every switch gate is three stages from its LO pin: the self-biased ``lo_buffer``, one
+inverter of the ``delay_stage`` and the tuned last driver in ``mixer_core``. The LO pins are
+not terminated. Each pin is biased at vdd/2 by two 39 kohm rhigh, so its swing stays inside
+the supply, and couples through 0.3 pF into one inverter (n 4.6 um, p 10.12 um) self-biased
+by 20 kohm, so ``la`` follows lop and ``lb`` follows lom. The bench balun is 1:2, so the open
+pins see about 0.55 V per side from the 0 dBm, 50 ohm generator.
 
-Each ``delay_stage`` has a plain inverter (n 2.3 um, p 5.06 um) fed from the opposite phase,
-which drives d1, and a starved inverter of the same size fed from its own phase, which drives
-d2. The pull-down of the starved inverter is a 12/0.26 um nMOS mirrored from the 50 uA
-reference. Its pull-up is a 17.6/0.26 um pMOS with legs of a quarter and a half of that, which
-trim0 and trim1 switch on. Code 0 gives the least pull-up current and the widest window, and
-``make trim`` chose code 3 at tt.
+Each ``delay_stage`` has two inverters (n 3.45 um, p 7.59 um), both starved on both edges by
+devices mirrored from ``nstarve`` at 800 uA. The inverter fed from the opposite phase drives
+d1, the one fed from its own phase drives d2. The trim legs add 100 and 200 uA to the d2
+inverter (trim0 and trim1). At 8 GHz neither inverter reaches its rails, so each acts as an
+integrator whose output lags its input by about 90 degrees, and its amplitude follows its
+starving current.
 
-The last drivers (n 2.3 um, p 5.06 um) drive their gate buses through 40 fF cap_cmim coupling
-capacitors. Each bus carries two 2/0.13 um switch gates. The DC level of each bus comes from
-``gate_bias`` through 20 kohm rhigh.
+Tuned drivers and the window
+----------------------------
+
+Each gate index (G1, G2) is driven by one nMOS differential pair (8/0.13 um) with 16/0.13 um
+cascodes whose gates are at vdd and a 32/0.26 um tail. The pair inputs ``b1p`` to ``b2m`` are
+AC-coupled from d1 and d2 through 100 fF and biased at about 0.85 V through 20 kohm by
+``driver_bias``. Each cascode drain has 40 fF of cap_cmim and a coil to vdd, and couples
+through 60 fF into its gate bus. The coils are lumped models in the top level: one
+centre-tapped coil per gate pair, modelled as two 5 nH halves with 31.6 ohm in series (Q 8 at
+8.035 GHz) and 10 fF of self-capacitance at each drain, without mutual coupling. The gates
+are then near-sinusoidal.
+
+The window is the lag of G2 behind the inverse of G1. ``driver_bias`` also couples the opposite
+pin's buffer output into each G2 input through 20 fF (lb into b2p, la into b2m). The G2 input
+is then the capacitor-weighted sum of the d2 integrator output and a buffer output 90 degrees
+ahead of it, so G2 lags by an angle set by a capacitor ratio and by the d2 amplitude, which the
+trim current sets. Code 0 gives the least current and the widest window.
+
+``amplitude_loop`` sets the tail current of all four drivers. pMOS followers on the four gate
+buses pull a 50 fF node down to the deepest trough plus a threshold, against a 12 uA release.
+A matched follower reads level1 less 10 uA across 11.2 um of rhigh (about 0.29 V). A
+one-stage amplifier with 0.5 pF on its output drives a pMOS that feeds the tail diode, so the
+tails carry 16 times its current. The trough follower reads a short trough about 0.1 V shallow,
+so the gate amplitude settles near 0.4 to 0.5 V at every corner. This holds the gate peaks
+within the 1.32 V rating and gives the slow corners the current they need.
 
 Gate bias
 ---------
 
-Four copies of the switch in parallel, diode-connected and fed 54 uA, give level1 for the G1
-buses. A 0.37 kohm rppd above them gives level2, 20 mV higher, for the G2 buses. The source of
+Six copies of the switch in parallel, diode-connected and fed 54 uA, give level1. A 1.1 kohm
+rppd above them gives level2, 60 mV higher, for all four buses, which puts the bus mean within
+about 15 mV of the switch turn-on level. With sinusoidal gates a mean above that level opens a
+second window at the other LO edge, and a mean below it narrows the main window. The source of
 the replica is held at the hold common mode by a servo: a pMOS pair compares it with the
-average of hp and hm (two half-size input devices on the hold nodes) and drives a 40 um nMOS
-sink. An 8 kohm resistor from the replica source to ground sets the second pole of the loop,
-and 1.5 pF at the sink gate the first. The gate levels then follow the turn-on level of the
-switches at the level their sources really sit at, which is below vcm by 0 to 160 mV over the
-corners.
+average of hp and hm and drives a 40 um nMOS sink. An 8 kohm resistor from the replica source
+to ground sets the second pole of the loop, and 1.5 pF at the sink gate the first.
 
 Switch core and hold nodes
 --------------------------
 
 Path A (rfp to hp) and B (rfm to hm) close in the P window, C (rfm to hp) and D (rfp to hm) in
-the M window. There are no dummies. The hold capacitors are 0.1 pF cap_cmim. The RF pins are
-terminated in 50 ohm rppd to vcm, and an rppd divider of about 90 uA with 10 pF of decoupling
-sets vcm to about 0.14 VDD (0.15 to 0.19 V).
+the M window. The hold capacitors are 0.1 pF cap_cmim. The RF pins are terminated in 50 ohm
+rppd to vcm, and an rppd divider of about 90 uA with 10 pF of decoupling sets vcm to about
+0.14 VDD (0.15 to 0.19 V).
 
-The polarity is as planned. G1P is lom inverted three times and so follows lop. G2P is lop
-inverted three times. The P window opens on the rising edge of G1P and closes on the falling
-edge of G2P, which follows the rising output of the starved inverter. The M phase is the mirror
-image, half an LO period later.
+``hold_loop`` holds (hp + hm)/2 at vcm. Two matched pMOS sources feed hp and hm from a common
+gate ``ctl``, and matched bleeds of about 1 uA in weak inversion keep the loop live when the
+windows need no current. A one-stage amplifier compares the average of hp and hm, sensed by
+two half-size gates, with vcm. The windows then carry signal only, and the pair is symmetric.
 
-The core is drawn by layout/mixer_core.tcl (33.0 by 14.4 um). Each series pair is one diffusion
-strip, the four strips sit in a mirrored row with P on the left and M on the right, and each
-driver and its coupling capacitor sit beside the bus they drive. The benches of
-signoff/hoasmix.toml simulate its capacitance-only extraction.
+The core is drawn by layout/mixer_core.tcl (50.4 by 22.9 um). Each series pair is one
+diffusion strip. P and M, and hp and hm, are mirror images, each driver sits beside the buses
+it drives, and each tail is shared by the P and M halves of its pair. The drain pins are on
+TopMetal1 for the coils. The benches of signoff/hoasmix.toml simulate its capacitance-only
+extraction.
 
 IF follower
 -----------

@@ -287,3 +287,48 @@ No second window opened at any crossed corner. These miss a limit:
   corner, as at the locked ones.
 
 These misses are listed in signoff/pending under ``crossed_corners``.
+
+Tuned drivers and the window
+----------------------------
+
+The inverter last drivers gave too little swing at the slow corners (gain -11.1 dB at ss_cold
+and -14.9 dB at ss_hot with the extracted core). They were replaced by one nMOS differential
+pair per gate with a cascode and a 5 nH drain coil of Q 8. The attempts below were made on a
+hand-written schematic netlist of the new core, two small-signal phases of 30 ns each (15 ns
+for the first five), outside the project's benches. Their figures are not sign-off figures.
+
+Attempt 1, window from the ratio of two starved currents. Both delay-stage inverters were
+starved from one mirror, the direct one at 1 mA and the G2 one at 0.2 to 0.4 mA, so that the
+ratio set the delay. The fundamental of G2 lagged the inverse of G1 by only 0.6 to 5 ps. At
+8 GHz with a near-sinusoidal input neither inverter reaches its rails, so each acts as an
+integrator whose output lags its input by close to 90 degrees whatever its current (measured
+with a sine-driven delay stage alone: 28 to 33 ps of lag on both paths). A delay-based window
+is therefore not available once the gates are sinusoidal. Both paths stay starved from one
+mirror, which sets their amplitude, and the trim legs act on the G2 path's current.
+
+Attempt 2, window by phase interpolation at fixed tail current. Each G2 pair input also takes
+the opposite pin's buffer output through 12 to 24 fF, against the 100 fF from its delay stage,
+so G2 lags by the angle of a capacitor-weighted sum. This gave a window that no longer depends
+on a tank difference, but with a fixed 0.7 to 1 mA tail the gate amplitude followed the drive:
+0.19 V at ss_hot against 0.8 V at ff_cold. At 0.7 mA ss_hot gave -5.7 dB, and at 1 mA the gate
+buses reached 1.59 V at ff_cold and 1.41 V at tt, beyond the 1.32 V rating.
+
+Attempt 3, amplitude loop on a peak detector. nMOS followers on the G1 buses against a
+reference 0.5 V above level1 drove the tails. The reference needed a level above the supply at
+the slow corners, the error amplifier's output could not fall far enough to shut the tails,
+and the peak held for tens of ns after the amplitude fell, so the loop latched with the
+drivers off (-47 dB at tt).
+
+Attempt 4, trough detector. pMOS followers on all four gate buses read the deepest trough,
+which sits well inside the supply, against a follower from level1 less 0.29 to 0.42 V. With a
+3 uA release into 0.1 pF the detector recovered at 30 mV/ns and the loop limit-cycled at tt
+and the fast corners (-35.6 dB at ff_cold). With a 12 uA release into 50 fF it settles within
+the 30 ns runs: gate amplitude 0.37 to 0.51 V over the corners, gain -1.3 to -3.1 dB, spread
+1.8 dB (scratch runs with 20 fF of interpolation). The trough follower reads a short trough
+about 0.1 V shallow, so the reference is set for it.
+
+The gate bus mean was raised to the turn-on level. With square gates the old replica level sat
+above Von and the windows were set by edges. With sinusoidal gates a mean above Von opens a
+second window at the other LO edge, and a mean below it narrows the main window and its peak.
+The replica now runs at six switch units (9 uA each) and both buses hang from level2, 60 mV
+above it, which puts the mean within about 15 mV of Von at tt.

@@ -6,7 +6,10 @@ added cases S1 to S3. The first cut (doc/architecture.rst of that time) was revi
 against the specification alone, which added T1 to T3. The review of the first cut added U1 to
 U9, the revised LO path V1 to V5, and a hand review of the three-stage design against the
 specification alone V6 to V11. The revised model plan (doc/architecture.rst, section Model)
-was reviewed by hand against the specification alone, which added W1 to W11. Each finding is listed with the case that fails, its severity,
+was reviewed by hand against the specification alone, which added W1 to W11. A review of the built
+design with the extracted core added X1 to X12, a review of the plan of tuned drivers and a
+hold loop Y1 to Y5, and a hand review of the revised plan (interpolated window, amplitude loop)
+against the specification alone Z1 to Z11. Each finding is listed with the case that fails, its severity,
 what was done, and the test or run that covers it. Figures come from ``signoff sim
 signoff/hoasmix.toml BENCH`` on the schematic with the extracted switch core unless a row says
 otherwise.
@@ -332,3 +335,166 @@ otherwise.
      - low
      - Labelled as the spectrum of a model that is linear at constant envelope.
      - Datasheet text.
+
+   * - X1
+     - The window count passes a dead LO chain, because it counts G1 edges at G1's own mid
+       level and never compares min(G1, G2) with the turn-on level.
+     - high
+     - ``measure/window.py --count`` counts a window only where min(G1, G2) stays above von for
+       at least 1 ps after falling 50 mV below it, for P and M separately. The start-up and
+       divide benches write von from the replica.
+     - ``tests/test_window.py`` (dead, divided, one pair dead in both orders); rows
+       ``startup_windows`` and ``no_divide``.
+   * - X2
+     - The 25 MHz IF record is read while the circuit still settles.
+     - medium
+     - Not changed here. The hold loop now holds the hold common mode, and the record start is
+       left to the model and IF work that follows.
+     - Row ``main_function``.
+   * - X3
+     - Start-up begins with the hold nodes near their final level.
+     - medium
+     - The start-up bench runs twice, from hold nodes at 0 V and at vdd, and reports the later
+       settling.
+     - Rows ``startup`` and ``startup_windows`` at every corner.
+   * - X4
+     - The gate buses carry no estimated wire between the schematic gate bias and the core.
+     - medium
+     - 5 fF on every d, b, o and gate bus node and 10 fF on hp and hm in the top level and the
+       model's kernel deck.
+     - Rows ``gain`` and ``window`` at every corner.
+   * - X5
+     - The LO pins sit at 0 V and swing to -0.55 V, so a pad junction would clip them.
+     - low
+     - Each pin is biased at vdd/2 by two 39 kohm rhigh, so it swings within 0.005 to 1.2 V.
+       The LO still sees about 20 kohm.
+     - Datasheet pin table; row ``low_lo_swing`` and ``lo_window`` at ss_hot.
+   * - X6
+     - The windows return the injected charge as DC, so the hold sits below vcm and each pair
+       is asymmetric.
+     - high
+     - ``hold_loop``: matched pMOS sources into hp and hm with weak matched bleeds, under a
+       loop against vcm.
+     - Rows ``gain``, ``offset``, ``hold_common_mode`` and ``hold_loop_stability``.
+   * - X7
+     - The inverter last drivers have less than unity gain at 8 GHz at ss.
+     - high
+     - Tuned cascode pairs with 5 nH coils of Q 8, their tail current set by an amplitude loop.
+     - Rows ``gain``, ``gain_spread_db`` and ``compression`` at every corner.
+   * - X8
+     - Gates larger than the supply can leave the device rating.
+     - high
+     - The amplitude loop holds the deepest gate trough at level1 less 0.29 V, which keeps the
+       gate peak near 1.3 V at every corner.
+     - Row ``device_stress`` at every corner.
+   * - X9
+     - The window trim barely moves the window with tuned drivers.
+     - medium
+     - The window is set by interpolation and the trim acts on the G2 inverter's starving
+       current, which sets the weight of its output in the sum.
+     - Rows ``window_monotonic`` and ``trim_window``.
+   * - X10
+     - The model's hold kernel is taken without RF.
+     - high
+     - Not changed here. The hold pole is now printed by the model bench.
+     - Row ``model_agreement``.
+   * - X11
+     - The noise estimate leaves the gate-bus noise out.
+     - medium
+     - Not changed here.
+     - Stretch row ``noise_figure``.
+   * - X12
+     - The README lost its results table.
+     - low
+     - The README opens with the block diagram and a results table with a column per corner.
+     - README.
+   * - Y1
+     - With sinusoidal gates the window peak is about A w Wc / 2, too little against the
+       -6 dBm crest.
+     - high
+     - Gate mean at the turn-on level (replica at six switch units, buses from level2), gate
+       amplitude held by the amplitude loop, and the window widened by interpolation.
+     - Row ``window_peak`` (``conversion.gate_peak_mv`` at least 160 mV) and ``compression``.
+   * - Y2
+     - A window from a fixed starving current less an inverter delay does not track.
+     - high
+     - Both delay-stage inverters are starved from one mirror, but the window comes from
+       capacitive interpolation, because at 8 GHz both inverters act as integrators with about
+       90 degrees of lag (design notes). Second windows are not counted in the -6 dBm runs.
+     - Rows ``window``, ``window_monotonic`` and ``second_window``.
+   * - Y3
+     - The hold loop can only source current.
+     - medium
+     - Matched weak-inversion bleeds of about 1 uA keep the sources conducting when the windows
+       need no current.
+     - Row ``hold_loop_stability`` at 0 and 30 uA of need; ``hold_common_mode``.
+   * - Y4
+     - Shorter runs alone cannot bring CI to its time budget.
+     - medium
+     - Not changed here.
+     - CI wall time in the README.
+   * - Y5
+     - The hold pole is never seen by the zero-IF rows.
+     - medium
+     - The model bench prints the average window conductance and the hold pole.
+     - Row ``hold_pole`` (``model.hold_pole_mhz`` at least 160 MHz).
+   * - Z1
+     - The interpolated G2 input may be too small to switch the pair fully.
+     - high
+     - The amplitude loop raises the tail current where the drive is weak, and the loop
+       regulates the largest of the four gate amplitudes.
+     - Gate amplitudes in the conversion runs; row ``device_stress``.
+   * - Z2
+     - A saturated nMOS sink on a hold node has no headroom at the -6 dBm trough.
+     - high
+     - The bleeds are about 1 uA in weak inversion.
+     - Row ``compression`` at ss_cold and ss_hot.
+   * - Z3
+     - A slow hold loop does not settle within a 30 ns run.
+     - high
+     - The hold loop is sized to settle within the runs; the hold common mode and the loop's
+       control level are printed at every corner.
+     - ``conversion.hold_cm_v`` and ``conversion.hold_ctl_v``.
+   * - Z4
+     - The hold-loop bench brackets the wrong conductance.
+     - medium
+     - The bench uses the conductance range that the model bench prints.
+     - Row ``hold_loop_stability``.
+   * - Z5
+     - A hold pole of 160 MHz may be out of reach.
+     - medium
+     - Printed at every corner and judged by a project row.
+     - Row ``hold_pole``.
+   * - Z6
+     - The window target and the peak budget disagree.
+     - medium
+     - The window was widened to about 15 ps at tt by 20 fF of interpolation.
+     - Row ``window_peak``.
+   * - Z7
+     - A second-window count against the fixed turn-on level cannot see the RF trough.
+     - medium
+     - Not fixed. The count stays against the level without RF.
+     - Row ``compression`` at every corner.
+   * - Z8
+     - The cascode drain-source margin is small.
+     - medium
+     - The coupling capacitor is 60 fF, so the drains swing about 1.25 times the gates, and
+       the amplitude loop bounds both.
+     - Row ``device_stress``.
+   * - Z9
+     - Tank tuning and G1/G2 matching are not budgeted.
+     - medium
+     - The tank capacitor is 40 fF with 10 fF of coil self-capacitance, and the G1 and G2
+       drivers are drawn as mirrored copies with equal extracted loads.
+     - Extraction of signoff/core.toml; row ``window``.
+   * - Z10
+     - The gate_bias servo needs a stability bench.
+     - medium
+     - It has one since the third revision.
+     - Row ``gate_bias_stability``.
+   * - Z11
+     - The driver stack is tight at 1.08 V and 125 C.
+     - low
+     - The pair input level was raised by a 16 um rppd, and the amplitude loop adds tail
+       current where the swing falls short.
+     - Gain at ss_hot.

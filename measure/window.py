@@ -203,16 +203,52 @@ def chosen_figures(record, von, plus, minus):
     return figures
 
 
-def windows_per_period(record, gates, lo_period, periods):
-    # rising edges of each G1 per LO period at its mid swing, the smaller of P and M
+def count_windows(time, lower, von, start, stop, lo_period, min_on, drop):
+    # Count each stretch of min(G1, G2) above von by its opening inside the span. A stretch
+    # already open one period before the span has no opening, so gates stuck high count none,
+    # and one still open at the end of the record counts whatever its length.
+    begin_limit = max(float(time[0]), start - lo_period)
+    span_time, span_values = waves.clip(time, lower, begin_limit, stop)
+    count = 0
+    armed_from = begin_limit
+    for begin, end in on_intervals(time, lower, von, begin_limit, stop):
+        if begin <= begin_limit or not start <= begin < stop:
+            continue
+        if not (end - begin >= min_on or end >= stop):
+            continue
+
+        # Gates parked at von by their bias would count every ripple, so each window must
+        # follow a fall of min(G1, G2) to the drop below von.
+        gap = span_values[(span_time > armed_from) & (span_time < begin)]
+        if gap.size and gap.min() <= von - drop:
+            count += 1
+            armed_from = end
+    return count
+
+
+def windows_per_period(record, gates, von, lo_period, periods, min_on, drop):
     time = record["time"]
     start, stop = last_periods(record, lo_period, periods)
-    counts = []
-    for gate in (gates[0], gates[2]):
-        values = waves.trace(record, gate)
-        rises = crossings(time, values, mid_level(time, values, start, stop), True)
-        counts.append(np.count_nonzero((rises >= start) & (rises < stop)))
-    return min(counts) / periods
+    rates = []
+    for g1, g2 in (gates[:2], gates[2:]):
+        lower = np.minimum(waves.trace(record, g1), waves.trace(record, g2))
+        rates.append(count_windows(time, lower, von, start, stop, lo_period, min_on, drop) / periods)
+    return {"windows_per_period": min(rates), "windows_p_per_period": rates[0],
+            "windows_m_per_period": rates[1]}
+
+
+def count_cases(folder, cases, gates, lo_period, periods, min_on, drop):
+    # the smallest rate over every case, each pair on its own
+    figures = {}
+    for case in cases:
+        record = waves.read_wrdata(Path(folder) / f"window_{case}.txt")
+        von = read_level(Path(folder) / f"von_{case}.txt", "von")
+        rates = windows_per_period(record, gates, von, lo_period, periods, min_on, drop)
+        progress(f"{case}: von {von:.3f} V, windows per LO period over the last {periods} periods: "
+                 f"P {rates['windows_p_per_period']:.3f}, M {rates['windows_m_per_period']:.3f}")
+        for name, rate in rates.items():
+            figures[name] = min(rate, figures.get(name, rate))
+    return figures
 
 
 def main(argv=None):
@@ -223,7 +259,12 @@ def main(argv=None):
     parser.add_argument("--gates", nargs=4, default=["g1p", "g2p", "g1m", "g2m"],
                         metavar=("G1P", "G2P", "G1M", "G2M"))
     parser.add_argument("--single", metavar="CASE", help="analyse one case run at the chosen code")
-    parser.add_argument("--count", metavar="CASE", help="count the windows per LO period of one case")
+    parser.add_argument("--count", metavar="CASE", nargs="+",
+                        help="count the windows per LO period of these cases")
+    parser.add_argument("--min-on", type=float, default=1e-12, metavar="SECONDS",
+                        help="shortest stretch above the turn-on level that counts as a window")
+    parser.add_argument("--drop", type=float, default=0.05, metavar="VOLTS",
+                        help="fall below the turn-on level that must come before each counted window")
     parser.add_argument("--codes", type=int, nargs="+", default=[0, 1, 2, 3])
     parser.add_argument("--trim", metavar="FILE", help="file holding '.param trim_code = N'")
     parser.add_argument("--low-case", default="lowlo", help="case run with the LO 3 dB low, at the chosen code")
@@ -232,10 +273,10 @@ def main(argv=None):
         raise MeasureError("--periods must be at least 1")
 
     if args.count:
-        record = waves.read_wrdata(Path(args.rundir) / f"window_{args.count}.txt")
-        rate = windows_per_period(record, args.gates, args.lo_period, args.periods)
-        progress(f"{args.count}: {rate:.3f} windows per LO period over the last {args.periods} periods")
-        return {"windows_per_period": rate}
+        if not args.min_on > 0 or not args.drop > 0:
+            raise MeasureError("--min-on and --drop must be positive")
+        return count_cases(args.rundir, args.count, args.gates, args.lo_period, args.periods,
+                           args.min_on, args.drop)
 
     if args.single:
         return chosen_figures(*analyse(args.rundir, args.single, args.lo_period, args.periods, args.gates))

@@ -145,6 +145,16 @@ def main(argv=None):
     record = waves.read_wrdata(rundir / "kernel.txt")
     kernels = extract.extract_kernels(record, schedule, POINTS, source.drive, source.mid_c)
     params = rundir / "model.params"
+
+    # hold pole from the average window conductance seen from each hold node
+    step = lo_period / POINTS
+    conductance = min(sum(kernels[path].hold.sum() for path in extract.PATHS
+                          if extract.PATH_NODES[path][1] == node) * step / lo_period
+                      for node in extract.HOLDS)
+    if not conductance > 0:
+        raise MeasureError(f"hold conductance {conductance:.3g} S is not positive")
+    hold_pole_hz = conductance / (2 * math.pi * hold.hold_c)
+    progress(f"hold conductance {conductance * 1e6:.4g} uS, pole {hold_pole_hz / 1e6:.4g} MHz")
     extract.write_params(params, options.corner, schedule, POINTS, kernels, source, hold)
 
     # model at the same stimulus
@@ -156,6 +166,8 @@ def main(argv=None):
     print(f"hold_level_v = {hold_level:.5g}")
     print(f"hold_drift_mv = {drift_mv:.4g}")
     print(f"mid_c_ff = {source.mid_c * 1e15:.4g}")
+    print(f"hold_conductance_us = {conductance * 1e6:.4g}")
+    print(f"hold_pole_mhz = {hold_pole_hz / 1e6:.4g}")
     print(f"gain_error_db = {error_db:.4g}")
     return 0
 

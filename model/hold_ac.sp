@@ -10,10 +10,10 @@ ireference vdd iref 50u
 rreference vdd iref 1meg
 xbias iref nstarve pbias vcm rfp rfm vdd 0 bias
 
-* switch core with every gate bus held low, drivers static
+* switch core with every gate bus held low, drivers off
 vgates_off gates_off 0 0
-xcore vdd vdd vdd vdd gates_off gates_off gates_off gates_off rfp rfm hp hm vdd 0 mixer_core
-xgates nstarve hp hm gates_off gates_off gates_off gates_off vdd 0 gate_bias
+xcore 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd gates_off gates_off gates_off gates_off rfp rfm hp hm vdd 0 mixer_core
+xgates nstarve hp hm gates_off gates_off gates_off gates_off vdd 0 level1 gate_bias
 
 * hold capacitors and followers as in spice/hoasmix.spice
 xholdp hp 0 cap_cmim w=8.2u l=8.2u m=1

@@ -25,21 +25,37 @@ vlo lo_source 0 dc 0 sin(0 {lo_emf} {lo_freq} 0 0 0)
 rlo lo_source lo_gen 50
 xlobalun lo_gen lop lom lo_balun
 
-* LO path and switch core as in spice/hoasmix.spice, with its wire estimates
+* LO path, drivers and switch core as in spice/hoasmix.spice, with its wire estimates
+.include $ROOT/spice/hoasmix.spice
 xbufa lom la vdd 0 lo_buffer
 xbufb lop lb vdd 0 lo_buffer
 xdelayp la lb d1p d2p trim1 trim0 nstarve vdd 0 delay_stage
 xdelaym lb la d1m d2m trim1 trim0 nstarve vdd 0 delay_stage
-xcore d1p d2p d1m d2m g1p g2p g1m g2m rfp rfm hp hm vdd 0 mixer_core
+xcore d1p d2p d1m d2m b1p b2p b1m b2m ntail o1p o2p o1m o2m g1p g2p g1m g2m rfp rfm hp hm vdd 0 mixer_core
+xdrivers pbias la lb b1p b2p b1m b2m vdd 0 driver_bias
+xamplitude g1p g2p g1m g2m level1 pbias nstarve ntail vdd 0 amplitude_loop
+xcoils o1p o2p o1m o2m vdd 0 drain_coils
 cwire_la la 0 10f
 cwire_lb lb 0 10f
 cwire_d1p d1p 0 5f
 cwire_d2p d2p 0 5f
 cwire_d1m d1m 0 5f
 cwire_d2m d2m 0 5f
+cwire_b1p b1p 0 5f
+cwire_b2p b2p 0 5f
+cwire_b1m b1m 0 5f
+cwire_b2m b2m 0 5f
+cwire_o1p o1p 0 5f
+cwire_o2p o2p 0 5f
+cwire_o1m o1m 0 5f
+cwire_o2m o2m 0 5f
+cwire_g1p g1p 0 5f
+cwire_g2p g2p 0 5f
+cwire_g1m g1m 0 5f
+cwire_g2m g2m 0 5f
 
 * The gate levels follow the replica at the hold level, where the hold common mode stays.
-xgates nstarve hold_ref hold_ref g1p g2p g1m g2m vdd 0 gate_bias
+xgates nstarve hold_ref hold_ref g1p g2p g1m g2m vdd 0 level1 gate_bias
 vhold_ref hold_ref 0 {hold_level}
 
 * bias with the RF terminations on the pins

@@ -24,7 +24,7 @@ rreference_ground refm 0 1meg
 * switch core, G1 buses low, G2 buses at the level of the text below, holds clamped
 vg1 g1_bus 0 0
 vg2 g2_bus 0 0
-xcore vdd vdd vdd vdd g1_bus g2_bus g1_bus g2_bus rfp rfm hp hm vdd 0 mixer_core
+xcore 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd g1_bus g2_bus g1_bus g2_bus rfp rfm hp hm vdd 0 mixer_core
 vhp hp 0 {hold_level}
 vhm hm 0 {hold_level}
 cwire_rfp rfp 0 20f

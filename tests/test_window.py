@@ -391,25 +391,153 @@ def test_cli_bad_trim_file_fails_without_figures(tmp_path, script, parse_figures
     assert "expected one line '.param trim_code = N'" in result.stderr
 
 
-# window count against a divide by two
+# window count
 
-def divided_columns(time, plus_every, minus_every):
-    # G1 rises once every given number of LO periods
+def divided_columns(time, plus_every, minus_every, delay=15e-12):
+    # G1 rises once every given number of LO periods, and G2 falls the delay after it
     columns = {}
     for (g1, g2), every, offset in ((COLUMNS[:2], plus_every, 0.0), (COLUMNS[2:], minus_every, LO_PERIOD / 2)):
         rises = FIRST_RISE + offset + np.arange(-1, RECORD_PERIODS + 2, every) * LO_PERIOD
         falls = rises + LO_PERIOD / 2
         columns[g1] = gate(time, rises, falls, EDGE, 0.0, VDD)
-        columns[g2] = gate(time, falls + 15e-12, rises + 15e-12, EDGE, 0.0, VDD)
+        columns[g2] = gate(time, falls + delay, rises + delay, EDGE, 0.0, VDD)
     return columns
 
 
-@pytest.mark.parametrize("plus_every, minus_every, rate", [(1, 1, 1.0), (2, 1, 0.5), (1, 2, 0.5)])
-def test_count_gives_windows_per_period_of_the_slower_phase(tmp_path, wrdata, timebase, plus_every, minus_every, rate):
+def dead_pair(time, columns, pair, g1_level, g2_level):
+    # G1 wobbles by 5 mV at the LO rate and G2 is stuck
+    g1, g2 = COLUMNS[:2] if pair == "plus" else COLUMNS[2:]
+    columns[g1] = g1_level + 0.0025 * np.sin(2 * np.pi * time / LO_PERIOD)
+    columns[g2] = np.full_like(time, g2_level)
+    return columns
+
+
+def count(folder, *options):
+    return measure(folder, "--count", *options, "--periods", 4)
+
+
+def rates(total, plus, minus):
+    return {"windows_per_period": pytest.approx(total, abs=1e-9),
+            "windows_p_per_period": pytest.approx(plus, abs=1e-9),
+            "windows_m_per_period": pytest.approx(minus, abs=1e-9)}
+
+
+def test_count_gives_one_window_per_period_on_a_healthy_record(tmp_path, wrdata, timebase):
+    time = timeline(timebase)
+    write_case(tmp_path, "startup", time, divided_columns(time, 1, 1), wrdata)
+    assert count(tmp_path, "startup") == rates(1.0, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("g1_level, g2_level", [
+    pytest.param(0.6, VDD, id="g1_below_von"),
+    pytest.param(0.9, 1.0, id="both_above_von"),
+    pytest.param(0.9, 0.2, id="g2_below_von"),
+    pytest.param(VON, VDD, id="g1_about_von"),
+])
+def test_count_fails_a_dead_lo_chain(tmp_path, wrdata, timebase, g1_level, g2_level):
+    # G1 still crosses its own mid level once a period, which the count must not take for a window
+    time = timeline(timebase)
+    columns = divided_columns(time, 1, 1)
+    for pair in ("plus", "minus"):
+        dead_pair(time, columns, pair, g1_level, g2_level)
+    write_case(tmp_path, "startup", time, columns, wrdata)
+    figures = count(tmp_path, "startup")
+    assert figures == rates(0.0, 0.0, 0.0)
+    assert abs(figures["windows_per_period"] - 1) > 0.5
+
+
+@pytest.mark.parametrize("plus_every, minus_every, expected", [
+    (2, 1, (0.5, 0.5, 1.0)),
+    (1, 2, (0.5, 1.0, 0.5)),
+    (2, 2, (0.5, 0.5, 0.5)),
+])
+def test_count_gives_half_a_window_per_period_after_a_divide_by_two(tmp_path, wrdata, timebase,
+                                                                    plus_every, minus_every, expected):
     time = timeline(timebase)
     write_case(tmp_path, "divide", time, divided_columns(time, plus_every, minus_every), wrdata)
-    figures = measure(tmp_path, "--count", "divide", "--periods", 4)
-    assert figures == {"windows_per_period": pytest.approx(rate, abs=1e-9)}
+    assert count(tmp_path, "divide") == rates(*expected)
+
+
+@pytest.mark.parametrize("dead, expected", [("minus", (0.0, 1.0, 0.0)), ("plus", (0.0, 0.0, 1.0))])
+def test_count_reports_the_smaller_pair(tmp_path, wrdata, timebase, dead, expected):
+    time = timeline(timebase)
+    columns = dead_pair(time, divided_columns(time, 1, 1), dead, 0.6, VDD)
+    write_case(tmp_path, "startup", time, columns, wrdata)
+    assert count(tmp_path, "startup") == rates(*expected)
+
+
+def test_count_needs_the_drop_below_von_between_windows(tmp_path, wrdata, timebase):
+    # G1 wobbles 2.5 mV either side of von, which only a drop of under 2.5 mV arms
+    time = timeline(timebase)
+    columns = divided_columns(time, 1, 1)
+    for pair in ("plus", "minus"):
+        dead_pair(time, columns, pair, VON, VDD)
+    write_case(tmp_path, "startup", time, columns, wrdata)
+    assert count(tmp_path, "startup") == rates(0.0, 0.0, 0.0)
+    assert count(tmp_path, "startup", "--drop", 0.002) == rates(1.0, 1.0, 1.0)
+    assert count(tmp_path, "startup", "--drop", 0.003) == rates(0.0, 0.0, 0.0)
+
+
+def test_count_takes_gates_that_fall_just_past_the_drop(tmp_path, wrdata, timebase):
+    # gates from 0.6 V to 0.9 V fall 58 mV under von between windows
+    time = timeline(timebase)
+    columns = {name: 0.6 + (values / VDD) * 0.3 for name, values in divided_columns(time, 1, 1).items()}
+    write_case(tmp_path, "startup", time, columns, wrdata)
+    assert count(tmp_path, "startup") == rates(1.0, 1.0, 1.0)
+    assert count(tmp_path, "startup", "--drop", 0.06) == rates(0.0, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("cases", [["low", "high"], ["high", "low"]])
+def test_count_over_several_cases_keeps_the_smallest_rates(tmp_path, wrdata, timebase, cases):
+    time = timeline(timebase)
+    write_case(tmp_path, "low", time, divided_columns(time, 1, 2), wrdata)
+    write_case(tmp_path, "high", time, divided_columns(time, 2, 1), wrdata)
+    assert count(tmp_path, *cases) == rates(0.5, 0.5, 0.5)
+
+
+def test_count_skips_windows_shorter_than_the_minimum_on_time(tmp_path, wrdata, timebase):
+    # G2 falls 1.5 ps after G1 rises, so min(G1, G2) stays above von for about 0.53 ps
+    time = timeline(timebase, count=20000)
+    write_case(tmp_path, "narrow", time, divided_columns(time, 1, 1, delay=1.5e-12), wrdata)
+    assert count(tmp_path, "narrow") == rates(0.0, 0.0, 0.0)
+    assert count(tmp_path, "narrow", "--min-on", 0.3e-12) == rates(1.0, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("shift", [7e-12, 20.9e-12, 27e-12, 90e-12])
+def test_count_takes_a_window_cut_by_the_span_once(tmp_path, wrdata, timebase, shift):
+    # A record end 20.9 or 27 ps after a period boundary cuts the P windows at both ends of
+    # the span, and at 20.9 ps the last one has been open for only 0.4 ps.
+    time = timebase(RECORD_PERIODS * LO_PERIOD + shift, 8000, 3)
+    write_case(tmp_path, "startup", time, divided_columns(time, 1, 1), wrdata)
+    assert count(tmp_path, "startup") == rates(1.0, 1.0, 1.0)
+
+
+def test_count_fails_without_von_file(tmp_path, wrdata, timebase):
+    time = timeline(timebase)
+    write_case(tmp_path, "startup", time, divided_columns(time, 1, 1), wrdata)
+    (tmp_path / "von_startup.txt").unlink()
+    with pytest.raises(MeasureError, match="von_startup.txt: no such file"):
+        count(tmp_path, "startup")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("von = \n", "expected one line 'von = value', found 0"),
+    ("von = nothing\n", "'von' is not a number: nothing"),
+    ("von = 0.66\nvon = 0.67\n", "expected one line 'von = value', found 2"),
+])
+def test_count_fails_on_a_garbled_von_file(tmp_path, wrdata, timebase, text, message):
+    time = timeline(timebase)
+    write_case(tmp_path, "startup", time, divided_columns(time, 1, 1), wrdata)
+    (tmp_path / "von_startup.txt").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        count(tmp_path, "startup")
+
+
+def test_count_fails_on_a_missing_case_among_several(tmp_path, wrdata, timebase):
+    time = timeline(timebase)
+    write_case(tmp_path, "startup", time, divided_columns(time, 1, 1), wrdata)
+    with pytest.raises(MeasureError, match="window_startup_high.txt: no such waveform file"):
+        count(tmp_path, "startup", "startup_high")
 
 
 def test_count_fails_on_a_record_shorter_than_the_periods(tmp_path, wrdata, timebase):
@@ -417,3 +545,22 @@ def test_count_fails_on_a_record_shorter_than_the_periods(tmp_path, wrdata, time
     write_case(tmp_path, "divide", time, divided_columns(time, 1, 1), wrdata)
     with pytest.raises(MeasureError, match="shorter"):
         measure(tmp_path, "--count", "divide", "--periods", RECORD_PERIODS + 1)
+
+
+def test_cli_count_prints_the_three_rates(tmp_path, wrdata, timebase, script, parse_figures):
+    time = timeline(timebase)
+    write_case(tmp_path, "divide", time, divided_columns(time, 2, 1), wrdata)
+    result = run_window(script, tmp_path, "--count", "divide", "--periods", 4)
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout) == {"windows_per_period": 0.5, "windows_p_per_period": 0.5,
+                                            "windows_m_per_period": 1.0}
+
+
+def test_cli_count_without_von_fails_without_figures(tmp_path, wrdata, timebase, script, parse_figures):
+    time = timeline(timebase)
+    write_case(tmp_path, "divide", time, divided_columns(time, 1, 1), wrdata)
+    (tmp_path / "von_divide.txt").unlink()
+    result = run_window(script, tmp_path, "--count", "divide", "--periods", 4)
+    assert result.returncode != 0
+    assert parse_figures(result.stdout) == {}
+    assert "von_divide.txt: no such file" in result.stderr and "Traceback" not in result.stderr

@@ -1,0 +1,36 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 0 80 0 {}
+L 4 -80 160 80 160 {}
+L 4 -80 0 -80 160 {}
+L 4 80 0 80 160 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=hp dir=inout}
+L 4 -100 20 -80 20 {}
+T {hp} -75 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=hm dir=inout}
+L 4 -100 40 -80 40 {}
+T {hm} -75 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vcm dir=in}
+L 4 -100 60 -80 60 {}
+T {vcm} -75 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=pbias dir=in}
+L 4 -100 80 -80 80 {}
+T {pbias} -75 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=nstarve dir=in}
+L 4 -100 100 -80 100 {}
+T {nstarve} -75 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vdd dir=inout}
+L 4 -100 120 -80 120 {}
+T {vdd} -75 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vss dir=inout}
+L 4 -100 140 -80 140 {}
+T {vss} -75 134 0 0 0.15 0.15 {}
+T {@symname} -40 -20 0 0 0.25 0.25 {}
+T {@name} -40 165 0 0 0.2 0.2 {}

@@ -43,10 +43,10 @@ C {lab_pin.sym} 0 270 0 1 {name=l21 lab=trough}
 C {lab_pin.sym} 0 330 0 1 {name=l22 lab=vss}
 T {50 fF hold} 60 290 0 0 0.2 0.2 {}
 T {Reference, level1 less the target amplitude} -200 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 460 0 0 {name=RREF w=0.5e-6 l=11.24e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 460 0 0 {name=RREF w=0.5e-6 l=12.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 430 0 1 {name=l23 lab=level1}
 C {lab_pin.sym} 0 490 0 1 {name=l24 lab=refg}
-T {10 uA across it, about 0.29 V} 60 450 0 0 0.2 0.2 {}
+T {10 uA across it, about 0.33 V} 60 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 460 0 0 {name=MRS l=0.26u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 430 0 1 {name=l25 lab=refg}
@@ -106,25 +106,25 @@ C {lab_pin.sym} 1220 730 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1220 790 0 1 {name=l56 lab=actl}
 C {lab_pin.sym} 1180 760 0 0 {name=l57 lab=amir}
 C {lab_pin.sym} 1220 760 0 1 {name=l58 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CA model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CA model=cap_cmim w=22.31e-6 l=22.31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 0 930 0 1 {name=l60 lab=actl}
-T {0.5 pF, dominant pole} 60 890 0 0 0.2 0.2 {}
+T {0.75 pF, dominant pole} 60 890 0 0 0.2 0.2 {}
 T {Tail bias of the drivers} -200 980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=MCP l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=2.72p ps=33.36u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=MCP l=0.5u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=33.36u pd=33.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1030 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 20 1090 0 1 {name=l62 lab=ntail}
 C {lab_pin.sym} -20 1060 0 0 {name=l63 lab=actl}
 C {lab_pin.sym} 20 1060 0 1 {name=l64 lab=vdd}
-T {up to about 100 uA at ss} 60 1050 0 0 0.2 0.2 {}
+T {24 um, enough tail current at ss_hot} 60 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1060 0 0 {name=MCD l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 1030 0 1 {name=l65 lab=ntail}
 C {lab_pin.sym} 320 1090 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 280 1060 0 0 {name=l67 lab=ntail}
 C {lab_pin.sym} 320 1060 0 1 {name=l68 lab=vss}
-T {diode, each tail mirrors 20 times} 360 1050 0 0 0.2 0.2 {}
+T {diode, each tail mirrors 16 times} 360 1050 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -800 0 0 {name=p1 lab=g1p}
 C {ipin.sym} -600 -780 0 0 {name=p2 lab=g2p}
 C {ipin.sym} -600 -760 0 0 {name=p3 lab=g1m}

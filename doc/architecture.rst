@@ -46,10 +46,11 @@ trim current sets. Code 0 gives the least current and the widest window.
 
 ``amplitude_loop`` sets the tail current of all four drivers. pMOS followers on the four gate
 buses pull a 50 fF node down to the deepest trough plus a threshold, against a 12 uA release.
-A matched follower reads level1 less 10 uA across 11.2 um of rhigh (about 0.29 V). A
-one-stage amplifier with 0.5 pF on its output drives a pMOS that feeds the tail diode, so the
-tails carry 16 times its current. The trough follower reads a short trough about 0.1 V shallow,
-so the gate amplitude settles near 0.4 to 0.5 V at every corner. This holds the gate peaks
+A matched follower reads level1 less 10 uA across 12.9 um of rhigh (about 0.33 V). A
+one-stage amplifier with 0.75 pF on its output drives a 24 um pMOS that feeds the tail diode,
+so the tails carry 16 times its current. The trough follower reads a short trough about 0.1 V shallow,
+so the gate amplitude settles near 0.45 V where the drive allows it. At ss_hot the loop runs
+out of range and the gates swing about 0.3 V. This holds the gate peaks
 within the 1.32 V rating and gives the slow corners the current they need.
 
 Gate bias
@@ -130,27 +131,21 @@ prints the two gains and their difference.
 Departures from the plan
 ------------------------
 
-* vcm is about 0.17 V at 1.2 V instead of 0 to 0.1 V. The gate buses are AC-coupled and follow
-  the replica, so the source level no longer sets the gate overdrive, and the higher level
-  keeps the hold common mode where the servo sink works.
-* The gate levels are referred to the hold common mode, not to vcm, because the switches leave
-  charge on the hold nodes that pulls them below vcm by up to 160 mV at the fast corners.
-* G2's level is 20 mV above G1's instead of 40 mV, and the starving legs are the wide devices
-  of the probe. Larger offsets and narrow starving devices both made the slow corners worse.
-* The hold capacitors are 0.1 pF instead of 0.25 to 0.5 pF, so that the weak windows of the
-  slow corners move the hold nodes faster.
-* The hold-side dummies were removed, because they did not move the hold common mode.
-* The trim target at tt is 12 ps instead of 10 ps, the centre of the windows seen over the
-  corners.
+* The window is not set by the starved delay. At 8 GHz both delay-stage inverters act as
+  integrators with about 90 degrees of lag, so the ratio of their starving currents moved the
+  G2 fundamental by at most 5 ps. The window comes from capacitive interpolation of the
+  opposite LO phase into the G2 driver inputs instead (design notes).
+* The trim legs still act on the G2 inverter's current, but with the inverters near their
+  rails at tt they move the window by under 0.1 ps per code.
+* The driver tail current comes from an amplitude loop, not from a fixed mirror. A fixed tail
+  gave 0.19 V of gate amplitude at ss_hot and put 1.59 V on the gates at ff_cold.
+* The coils are 4.4 nH per half instead of 5 nH, so the tanks resonate near 8 GHz with the
+  slow-corner capacitors, where the drive is weakest.
+* The gate buses of G1 and G2 share one level, 60 mV above the replica, because a mean above
+  the turn-on level opens a second window with sinusoidal gates.
+* vcm is about 0.17 V at 1.2 V, as planned for the hold loop.
+* The hold capacitors are 0.1 pF instead of 0.25 to 0.5 pF.
 * The model's kernel acts on the pin voltage in phase and in quadrature and has a separate
   hold term, where the plan had one conductance kernel acting on the difference of pin and
-  hold. At tt (kernels of ``signoff sim signoff/hoasmix.toml model``, extracted core) the two
-  windows of a hold node take 7.9 fF of charge per volt of hold voltage
-  but deliver only 4.8 fF per volt of differential pin voltage at 24 GHz, and the charge that
-  reaches the hold as a window opens was set by the pin before it flows. One kernel taken from
-  DC steps missed the transistor gain by 13 dB at ss_hot (design notes).
-* Every zero-IF bench runs 30 ns, as planned, instead of the 12 ns of the earlier cut. The
-  hold common mode settles with a time constant of about 5 ns from its starting level, and at
-  12 ns the gain at tt read 0.9 dB low.
-* The gain and compression rows still miss at ss_cold and ss_hot. The attempts are in
-  doc/design_notes.rst.
+  hold (design notes).
+* Every zero-IF bench runs 30 ns.

@@ -54,8 +54,9 @@ Pins
        0.14 VDD.
    * - lop, lom
      - input
-     - LO from a 0 dBm, 50 ohm generator through a 1:2 balun. The pins are open (20 kohm to
-       ground), so each sees about 0.55 V.
+     - LO from a 0 dBm, 50 ohm generator through a 1:2 balun. The pins are not terminated. Each
+       is biased at vdd/2 through two 39 kohm resistors (about 20 kohm to the LO), so it swings
+       between about 0.005 V and vdd and no pad junction clips it. Each pin sees about 0.55 V.
    * - ifp, ifm
      - output
      - IF follower outputs for up to 2 pF each. The common mode is the hold common mode plus
@@ -99,6 +100,31 @@ on the IF: the self-biased LO buffers and the hold common mode settle with time 
 about 6 ns and 5 ns, and the IF common mode is within 5 mV of its final value 19 to 63 ns
 after the supply reaches 90 %. The IF carries the hold common mode plus the level shift of the
 followers, so couple the IF pins to the next stage or reference them to each other.
+
+Coils you must draw
+-------------------
+
+The drivers' drain coils are not part of the drawn core. The simulations use a lumped model
+of each, and you must draw coils that match it. Draw one centre-tapped coil per gate pair,
+from o1p to o1m and from o2p to o2m, with its centre tap on vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity, per half
+     - Value in every simulation
+   * - Inductance between the tap and the drain pin, differential mode
+     - 4.4 nH
+   * - Quality factor at 8.035 GHz
+     - at least 8 (27.8 ohm in series)
+   * - Self-capacitance at the drain end
+     - at most 10 fF
+   * - Wire from the core's drain pin to the coil
+     - at most 5 fF
+
+The model has no mutual coupling between the two halves. With a coupling coefficient k, draw
+each half with L (1 + k) equal to 4.4 nH. The G1 and G2 coils must be identical and placed
+symmetrically, because the window is a phase difference between the two tanks.
 
 Performance
 -----------

@@ -332,3 +332,15 @@ above Von and the windows were set by edges. With sinusoidal gates a mean above 
 second window at the other LO edge, and a mean below it narrows the main window and its peak.
 The replica now runs at six switch units (9 uA each) and both buses hang from level2, 60 mV
 above it, which puts the mean within about 15 mV of Von at tt.
+
+Trim authority with interpolation
+---------------------------------
+
+``make trim`` on the design with 5 nH coils (lo_window at tt, extracted core) gave windows of
+17.92, 17.85, 17.79 and 17.75 ps for codes 0 to 3. The trim legs add 100 and 200 uA to a G2
+inverter that already carries 800 uA, and at tt that inverter swings nearly rail to rail, so
+its fundamental, and with it the interpolation angle, hardly changes with the code. The
+window is also wider than the 2 to 15 ps of the window row, because 20 fF of interpolation
+was chosen for the window peak at the slow corners. A trim that acts on the interpolation
+capacitor ratio, or a G2 inverter starved enough that its amplitude follows the code, is the
+next step. Code 3 stays chosen.

@@ -7,26 +7,27 @@ of 1.08 to 1.32 V at -40 to 125 C. Each of its four paths is two nMOS switches i
 driven by the LO and one by an inverted, delayed copy, so the AND of the two phases that forms
 the sampling window is made in the switch core itself and no logic gate sits in the LO path.
 
-Every gate is three inverting stages from its LO pin. The gate buses are AC-coupled from
-their last drivers, and a replica of the switch, held at the hold common mode by a small servo,
-sets their DC levels, so the gates cross at the turn-on level of the switches at every corner.
-The switch core and its last drivers are drawn in Magic and simulated from their extraction.
-The design converts at tt and the fast corners but loses gain at the slow corners, and at
-ss_hot it misses the gain limit. The open rows are listed in `signoff/pending`, and
-`doc/design_notes.rst` explains them.
+Each gate bus is driven by a tuned nMOS differential pair with a cascode and a drain coil, so
+the gates swing near-sinusoidally by about 0.4 to 0.5 V around the switch turn-on level at
+every corner. A loop on the drivers' tail current holds that amplitude, and a second loop holds
+the hold nodes at the RF common level so that the windows carry signal only. The window is the
+lag of G2 behind the inverse of G1, made by adding a small share of the opposite LO phase to
+the G2 driver inputs. The switch core and its drivers are drawn in Magic and simulated from
+their extraction; the coils are lumped models in the top level.
 
 ## Block diagram
 
 ```
- LO balun      lop  +-----------+ la,lb +-------------+ d1p,d2p +----------------+ hp  +----------+ ifp
- 1:2 (bench) -------| lo_buffer |-------| delay_stage |-------->|  mixer_core    |--+--| follower |----> 2 pF
- 0 dBm, 50 ohm lom  |  x2, open |       |  x2 (P, M)  | d1m,d2m | 4 drivers,     | CH +----------+
-               -----|  pins     |       |  trim1:0    |-------->| 4 x 40 fF,     | hm  +----------+ ifm
-                    +-----------+       +-------------+         | 8 switches     |--+--| follower |----> 2 pF
- RF balun      rfp ------------------------------------------->| (drawn)        | CH +----------+
- (bench)       rfm ------------------------------------------->|                |
- 100 ohm diff.      50 ohm to vcm (bias)          g1p..g2m <---+----------------+
-               iref ---> bias: vcm, RF terminations, 50 uA mirrors   gate_bias: replica, servo to hp/hm
+ LO balun    lop  +-----------+ la,lb +-------------+ d1p..d2m +--------------------+ hp  +----------+ ifp
+ 1:2 (bench) -----| lo_buffer |---+---| delay_stage |--------->| mixer_core (drawn) |--+--| follower |----> 2 pF
+ 0 dBm       lom  |  x2, pins |   |   |  x2 (P, M)  |          | 4 tuned pairs,     | CH  +----------+
+             -----|  at vdd/2 |   |   |  trim1:0    |  b1p..   | 8 switches         | hm  +----------+ ifm
+                  +-----------+   +-->| driver_bias |--------->|                    |--+--| follower |----> 2 pF
+ RF balun    rfp ---------------------------------------------->|  o1p..o2m  g1p..g2m | CH  +----------+
+ (bench)     rfm ---------------------------------------------->+---+-----------+----+
+ 100 ohm diff.   50 ohm to vcm (bias)        drain coils 4.4 nH, Q 8   |  amplitude_loop: tail current
+                                             (lumped, top level)       |  gate_bias: bus levels
+             iref ---> bias: vcm, RF terminations, mirrors            hold_loop: hp, hm held at vcm
 ```
 
 ## Pins and results

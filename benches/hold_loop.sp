@@ -18,8 +18,8 @@ xcaphp hp 0 cap_cmim w=8.2u l=8.2u m=1
 xcaphm hm 0 cap_cmim w=8.2u l=8.2u m=1
 cwirehp hp 0 10f
 cwirehm hm 0 10f
-rwindowp hp vcm 10k
-rwindowm hm vcm 10k
+rwindowp hp vcm 25k
+rwindowm hm vcm 25k
 ineedp hp 0 dc 0
 ineedm hm 0 dc 0
 idropp 0 hp dc 0 pwl(0 0 400n 0 400.2n 30u 800n 30u 800.2n 0)
@@ -72,8 +72,8 @@ xopen_caphp open_hp 0 cap_cmim w=8.2u l=8.2u m=1
 xopen_caphm open_hm 0 cap_cmim w=8.2u l=8.2u m=1
 copen_wirehp open_hp 0 10f
 copen_wirehm open_hm 0 10f
-ropen_windowp open_hp vcm 10k
-ropen_windowm open_hm vcm 10k
+ropen_windowp open_hp vcm 25k
+ropen_windowm open_hm vcm 25k
 iopen_needp open_hp 0 0
 iopen_needm open_hm 0 0
 
@@ -88,7 +88,7 @@ iprobe 0 open_gate dc 0 ac 0
 save v(hp) v(hm) v(vcm) v(xhold.ctl) v(open_ctl) v(open_gate) i(vprobe)
 let pm_worst = 360
 
-foreach window 10k 2k
+foreach window 25k 10k 2k
   foreach need 0 30u
     alter rwindowp = $window
     alter rwindowm = $window

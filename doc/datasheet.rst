@@ -17,21 +17,25 @@ Block diagram
 
 ::
 
-   LO balun   lop  +-----------+ la,lb +-------------+ d1p,d2p +--------------+ hp  +----------+ ifp
-   1:2 ------------| lo_buffer |-------| delay_stage |-------->|  mixer_core  |--+--| follower |---->
-              lom  |  x2       |       |  x2 (P, M)  | d1m,d2m |  drivers,    | CH  +----------+
-              -----|           |       |  trim1:0    |-------->|  8 switches  | hm  +----------+ ifm
-                   +-----------+       +-------------+         |  (drawn)     |--+--| follower |---->
-   RF         rfp ------------------------------------------->|              | CH  +----------+
-   100 ohm    rfm ------------------------------------------->|              |
-              iref ---> bias: vcm, RF terminations     gate_bias: gate levels from a replica
+   LO balun   lop  +-----------+ la,lb +-------------+ d1p..d2m +------------------+ hp  +----------+ ifp
+   1:2 ------------| lo_buffer |---+---| delay_stage |--------->| mixer_core       |--+--| follower |---->
+              lom  |  x2       |   |   |  x2 (P, M)  |          | 4 tuned pairs,   | CH  +----------+
+              -----|           |   |   |  trim1:0    |  b1p..   | 8 switches       | hm  +----------+ ifm
+                   +-----------+   +-->| driver_bias |--------->| (drawn)          |--+--| follower |---->
+   RF         rfp -------------------------------------------->|                  | CH  +----------+
+   100 ohm    rfm -------------------------------------------->+--+----------+----+
+              iref ---> bias       drain coils o1p..o2m to vdd    |          gate_bias, amplitude_loop
+                                   (you draw them)                hold_loop: hp, hm held at vcm
 
-Every switch gate is three inverting stages from its LO pin: the self-biased ``lo_buffer``,
-one inverter of the ``delay_stage`` and the last driver in ``mixer_core``. The gate buses are
-AC-coupled from their drivers, and ``gate_bias`` sets their DC levels from a replica of the
-switch whose source is held at the hold common mode. Path A (rfp to hp) and B (rfm to hm)
-close in the P window, C (rfm to hp) and D (rfp to hm) in the M window half an LO period later.
-Each hold node is a 0.1 pF capacitor that drives a follower into the IF pin.
+Every switch gate is three stages from its LO pin: the self-biased ``lo_buffer``, one
+inverter of the ``delay_stage`` and a tuned differential pair in ``mixer_core`` whose drain
+coil resonates near the LO, so the gates are near-sinusoidal. ``amplitude_loop`` sets the
+pairs' tail current so that the gates swing about 0.4 to 0.45 V around the switch turn-on
+level, which ``gate_bias`` sets from a replica of the switch. ``driver_bias`` adds a small share
+of the opposite LO phase to the G2 inputs, which delays G2 and forms the window. Path A (rfp
+to hp) and B (rfm to hm) close in the P window, C (rfm to hp) and D (rfp to hm) in the M
+window half an LO period later. Each hold node is a 0.1 pF capacitor that drives a follower
+into the IF pin, and ``hold_loop`` holds the two hold nodes' common mode at the RF common level.
 
 Pins
 ----
@@ -96,9 +100,8 @@ Using the IP
 
 Tie trim1 and trim0 to vdd. ``make trim`` chose code 3 at tt as the code whose conduction
 window is nearest 12 ps, and the code is held at every corner. Start the LO before you rely
-on the IF: the self-biased LO buffers and the hold common mode settle with time constants of
-about 6 ns and 5 ns, and the IF common mode is within 5 mV of its final value 19 to 63 ns
-after the supply reaches 90 %. The IF carries the hold common mode plus the level shift of the
+on the IF: the IF common mode is within 5 mV of its final value 71 to 141 ns after the supply
+reaches 90 %, with the hold capacitors discharged or charged at power-up. The IF carries the hold common mode plus the level shift of the
 followers, so couple the IF pins to the next stage or reference them to each other.
 
 Coils you must draw
@@ -129,26 +132,13 @@ symmetrically, because the window is a phase difference between the two tanks.
 Performance
 -----------
 
-Every figure below was simulated with the capacitance-only extraction of the drawn
-``mixer_core`` and the schematics of the other blocks, at the trim code of
-``benches/trim.inc``, in these runs of this tree:
-
-* ``signoff sim signoff/hoasmix.toml conversion lo_window --out build/signoff/sheet_a`` at
-  every corner, 30 ns per transient: gain, compression, window and their project rows;
-* ``signoff sim signoff/hoasmix.toml model --out build/signoff/sheet_m`` at every corner: the
-  model rows;
-* ``signoff sim signoff/hoasmix.toml model noise compress0 --out build/signoff/sheet_b``: the
-  noise figure and the 0 dBm row at tt (its model figures are not used, because that run came
-  before the kernel bench's supply was mended);
-* ``signoff sim signoff/hoasmix.toml ifrun --corner tt --out build/signoff/sheet_c``: the
-  25 MHz IF gain;
-* ``signoff sim signoff/hoasmix.toml trim_window --corner tt``: the window at typical with the
-  chosen code.
-
-The other rows come from the whole ``signoff run signoff/hoasmix.toml`` of commit ec12657,
-whose circuits and benches for those rows are unchanged in this tree. The corners are tt
-(1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C)
-and ff_hot (1.32 V, 125 C).
+Every figure below comes from one clean-clone ``bash .ci/run`` of commit bab9564, which runs
+``signoff run signoff/hoasmix.toml`` whole at the trim code of ``benches/trim.inc``. The
+switch core and its drivers are the capacitance-only extraction of the drawn ``mixer_core``,
+the coils are the lumped models of the top level and every other block is its schematic. The
+loop benches simulate their cell alone. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V,
+-40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C). The gain
+spread over the corners is 3.33 dB against 4 dB.
 
 .. list-table::
    :header-rows: 1
@@ -162,42 +152,35 @@ and ff_hot (1.32 V, 125 C).
      - ff_hot
    * - Conversion gain (``conversion.gain_db``)
      - at least -12 dB
-     - -4.75 dB
-     - -11.11 dB
-     - -14.89 dB
-     - -7.89 dB
-     - -6.18 dB
-   * - Gain spread over the corners (goal)
-     - at most 4 dB
-     - 10.1 dB
-     -
-     -
-     -
-     -
+     - -2.15 dB
+     - -3.45 dB
+     - -5.48 dB
+     - -4.19 dB
+     - -4.33 dB
    * - Gain at -6 dBm less small-signal gain (``conversion.gain_change_db``)
      - -1 to +1 dB
-     - +0.11 dB
-     - -3.65 dB
-     - -3.41 dB
-     - -0.10 dB
-     - +0.33 dB
+     - +0.05 dB
+     - +0.25 dB
+     - -0.38 dB
+     - +1.07 dB
+     - -0.64 dB
    * - 25 MHz IF gain, coherent FFT (``ifrun.gain_db``)
      - at least -12 dB
-     - -5.12 dB
+     - -2.94 dB
      -
      -
      -
      -
-   * - Output offset, 30 mismatch samples (``offset.offset_mv``)
-     - 20 mV at 3 sigma
-     - 7.7 mV
+   * - Output offset, 30 mismatch samples (``offset.offset_mv``), 3 sigma
+     - 20 mV
+     - 7.8 mV
      -
      -
      -
      -
    * - Supply power (``power.supply_mw``)
      - at most 30 mW
-     - 4.90 mW
+     - 7.68 mW
      -
      -
      -
@@ -209,36 +192,45 @@ and ff_hot (1.32 V, 125 C).
      - 75.1 deg
      - 62.0 deg
      - 65.2 deg
+   * - LO buffer loop phase margin (``buffer_loop.pm_deg``)
+     - at least 50 deg
+     - 73.5 deg
+     - 70.8 deg
+     - 75.5 deg
+     - 73.7 deg
+     - 78.3 deg
    * - Start-up of the IF common mode (``startup.settle_ns``)
      - at most 200 ns
-     - 54.1 ns
-     - 51.2 ns
-     - 63.1 ns
-     - 18.8 ns
-     - 38.7 ns
+     - 105.4 ns
+     - 131.7 ns
+     - 140.6 ns
+     - 71.0 ns
+     - 75.2 ns
    * - Model gain less transistor gain (``model.gain_error_db``)
      - -1 to +1 dB
-     - +0.33 dB
-     - +0.23 dB
-     - -0.19 dB
-     - +0.29 dB
-     - +0.50 dB
+     - -0.28 dB
+     - -0.59 dB
+     - -0.62 dB
+     - +1.83 dB
+     - -0.06 dB
    * - Noise figure, single sideband, estimate (``noise.nf_ssb_db``, stretch)
      - at most 20 dB
-     - 37.7 dB
+     - 34.1 dB
      -
      -
      -
      -
    * - Gain at 0 dBm less small-signal gain (``compress0.gain_change_db``, stretch)
      - -1 to +1 dB
-     - -0.90 dB
+     - -0.95 dB
      -
      -
      -
      -
 
-The project adds rows of its own. Their figures come from the same runs.
+The project adds rows of its own. Their figures come from the same run, except that the hold
+loop's margin is at window conductances of 100 and 500 uS (at 40 uS it is 12.6 degrees at
+ff_cold, 1.32 V, -40 C, from ``signoff sim signoff/hoasmix.toml hold_loop``).
 
 .. list-table::
    :header-rows: 1
@@ -252,46 +244,67 @@ The project adds rows of its own. Their figures come from the same runs.
      - ff_hot
    * - Conduction window (``lo_window.window_ps``)
      - 2 to 15 ps
-     - 11.65 ps
-     - 11.53 ps
-     - 2.05 ps
-     - 15.47 ps
-     - 12.40 ps
+     - 16.40 ps
+     - 16.30 ps
+     - 14.50 ps
+     - 18.22 ps
+     - 19.76 ps
    * - Window at typical with the chosen code (``trim_window.window_ps``)
      - 11 to 14 ps
-     - 11.65 ps
+     - 16.40 ps
      -
      -
      -
      -
    * - Narrowest step between trim codes (``lo_window.code_step_min_ps``)
      - at least 0.5 ps
-     - 1.34 ps
-     - 1.24 ps
-     - 1.44 ps
-     - 1.35 ps
-     - 1.08 ps
+     - 0.02 ps
+     - 0.04 ps
+     - 0.04 ps
+     - -0.09 ps
+     - -0.09 ps
    * - Second window (``lo_window.second_window_ps``)
      - at most 0.1 ps
-     - 0 ps
-     - 0 ps
-     - 0 ps
-     - 0 ps
-     - 0 ps
+     - 0.00 ps
+     - 0.00 ps
+     - 0.00 ps
+     - 0.00 ps
+     - 0.00 ps
+   * - Window peak over the turn-on level (``conversion.gate_peak_mv``)
+     - at least 160 mV
+     - 175 mV
+     - 128 mV
+     - 100 mV
+     - 227 mV
+     - 175 mV
+   * - Hold pole (``model.hold_pole_mhz``)
+     - at least 160 MHz
+     - 51.3 MHz
+     - 64.8 MHz
+     - 47.6 MHz
+     - 47.0 MHz
+     - 40.8 MHz
+   * - Largest thin-oxide device voltage, -6 dBm (``stress.stress_max_v``)
+     - at most 1.32 V
+     - 1.271 V
+     - 1.148 V
+     - 1.081 V
+     - 1.672 V
+     - 1.470 V
    * - Gate swing with the LO 3 dB low (``lo_window.low_lo_swing``)
      - at least 0.95 of VDD
      -
-     - 0.067
+     - 0.255
      -
      -
      -
    * - Hold common mode (``conversion.hold_cm_v``)
      - -0.05 to 0.30 V
-     - 0.043 V
-     - 0.132 V
-     - 0.157 V
-     - 0.035 V
-     - 0.021 V
+     - 0.196 V
+     - 0.165 V
+     - 0.164 V
+     - 0.204 V
+     - 0.223 V
    * - RF power at -6 dBm into a matched load (``conversion.rf_level_large_dbm``)
      - -6.1 to -5.9 dBm
      - -6.01 dBm
@@ -308,11 +321,18 @@ The project adds rows of its own. Their figures come from the same runs.
      - 0.978
    * - Gate bias servo phase margin, supply and temperature ends (``gate_bias_loop.pm_deg``)
      - at least 50 deg
-     - 55.7 deg
-     - 53.1 deg
-     - 53.1 deg
+     - 55.8 deg
+     - 53.3 deg
+     - 53.3 deg
      - 56.7 deg
      - 56.7 deg
+   * - Hold loop phase margin, supply and temperature ends (``hold_loop.pm_deg``)
+     - at least 50 deg
+     - 62.2 deg
+     - 64.8 deg
+     - 64.8 deg
+     - 58.9 deg
+     - 58.9 deg
    * - Windows per LO period after start-up (``startup.windows_per_period``)
      - 0.99 to 1.01
      - 1.00
@@ -325,7 +345,7 @@ The project adds rows of its own. Their figures come from the same runs.
      - 1.00
      - 1.00
      - 1.00
-     - 1.00
+     - 0.62
      - 1.00
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
@@ -333,13 +353,19 @@ silent in transient, so the ``noise`` bench folds a ``.noise`` analysis of the o
 over the LO harmonics with the conduction shape of the window. The switches and the follower
 make almost all of the added noise.
 
-The gain, compression, spread and gate-swing rows miss at the slow corners, where the gates
-swing only 0.3 to 0.5 V and the lower gate peaks only 5 to 50 mV above the turn-on level of
-the switches. The window row misses at ff_cold, where the window is 15.47 ps. ``doc/design_notes.rst`` records the attempts. The list of open items is
-``signoff/pending``.
+Compression misses at ff_cold by 0.07 dB and the model's gain there by 0.83 dB. The window
+is wider than the window row allows, the trim barely moves it, and its peak misses at the slow
+corners, where the amplitude loop runs out of tail current. The driver cascodes see 1.67 V at
+ff_cold while the amplitude loop settles after the LO starts. The hold pole is 41 to 65 MHz and
+the hold loop's margin falls to 12.6 degrees at the window conductance it really sees.
+``doc/design_notes.rst`` records the attempts, and ``signoff/pending`` lists every open row.
 
 Curves
 ------
+
+The plots of gain, window, IF record and gates come from the run of commit bab9564 above
+(``make plots RUN=...``). The compression curve and the spectrum are the model's for the
+inverter-driver design of commit 9347f1a, because the model curves were not rerun.
 
 .. image:: gain_corners.png
 
@@ -352,12 +378,13 @@ was simulated at code 3 only.
 
 .. image:: compression_tt.png
 
-Gain against input level at tt. The curve is the model's (``make model-curves``), the two
-points are the transistors' from the ``conversion`` bench.
+Gain against input level at tt for the inverter-driver design. The curve is the model's
+(``make model-curves``), the two points are the transistors' from the ``conversion`` bench.
 
 .. image:: spectrum_tt.png
 
-IF spectrum of the model at tt for -30 dBm at 24.100 GHz against an 8.025 GHz LO.
+IF spectrum of the model at tt for -30 dBm at 24.100 GHz against an 8.025 GHz LO, for the
+inverter-driver design.
 
 .. image:: ifrun_tt.png
 
@@ -371,7 +398,7 @@ Switch gates of the P pair at tt with the turn-on level of the replica, from the
 
 .. image:: mixer_core_layout.png
 
-The drawn switch core (33.0 by 14.4 um).
+The drawn switch core with its tuned drivers (50.4 by 22.9 um).
 
 Model
 -----

@@ -327,6 +327,20 @@ the 30 ns runs: gate amplitude 0.37 to 0.51 V over the corners, gain -1.3 to -3.
 1.8 dB (scratch runs with 20 fF of interpolation). The trough follower reads a short trough
 about 0.1 V shallow, so the reference is set for it.
 
+Attempt 5, the drawn core. With the extracted core (tail 32 um, 40 fF tank, 60 fF coupling),
+4.4 nH coils, 16 fF of shunt on the G2 inputs and a 0.29 V reference, a clean-clone
+``bash .ci/run`` of commit b4e8423 (stopped after the conversion, model, offset, power and
+start-up benches) gave -2.71, -4.16, -6.36, -2.88 and -7.17 dB at tt, ss_cold, ss_hot,
+ff_cold and ff_hot, a spread of 4.46 dB, and compression of -0.71 to +0.01 dB. At ss_hot the
+amplitude loop reached the end of its range with the gates at 0.26 V, and at ff_hot it held
+them at 0.35 V. A 24 um control device (16 um before), 0.75 pF of compensation and a 0.33 V
+reference gave -5.48 and -4.33 dB at ss_hot and ff_hot (``signoff sim signoff/hoasmix.toml
+conversion`` at those corners), and that is the design as it stands. The clean-clone
+``bash .ci/run`` of commit bab9564 gave -2.15, -3.45, -5.48, -4.19 and -4.33 dB at tt,
+ss_cold, ss_hot, ff_cold and ff_hot, a spread of 3.33 dB, and compression of -0.64 to
++0.25 dB except +1.07 dB at ff_cold, where the -6 dBm gain rises above the small-signal gain.
+The gain and spread rows are met and the compression row misses by 0.07 dB at one corner.
+
 The gate bus mean was raised to the turn-on level. With square gates the old replica level sat
 above Von and the windows were set by edges. With sinusoidal gates a mean above Von opens a
 second window at the other LO edge, and a mean below it narrows the main window and its peak.
@@ -344,3 +358,18 @@ window is also wider than the 2 to 15 ps of the window row, because 20 fF of int
 was chosen for the window peak at the slow corners. A trim that acts on the interpolation
 capacitor ratio, or a G2 inverter starved enough that its amplitude follows the code, is the
 next step. Code 3 stays chosen.
+
+Hold loop stability at the real window conductance
+--------------------------------------------------
+
+The hold loop was sized against window conductances of 100 and 500 uS per hold node, but the
+model bench measures only 38 to 63 uS with near-sinusoidal gates (``model.hold_conductance_us``
+of a clean-clone run of commit b4e8423). The loop gain rises as the conductance falls, and at
+40 uS the phase margin of ``signoff sim signoff/hoasmix.toml hold_loop`` is 12.6 degrees at
+ff_cold (1.32 V, -40 C) and 17.3 degrees at tt at the same supply and temperature end. The
+bench now includes 40 uS. In the whole-IP runs the hold common mode still drifts by 2 to 13 mV
+over the last 5 ns of a 30 ns run (``model.hold_drift_mv``). A 1.5 pF capacitor from ctl to
+vdd (a scratch copy of the cell and bench) raised the worst margin to 41.7 degrees, still short
+of 50, and slows the loop's settling, which the 30 ns runs depend on. The loop needs a
+compensation that holds its unity gain under the hold pole at the lowest conductance, or
+windows with a larger conductance, and the row stays open.

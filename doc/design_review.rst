@@ -366,7 +366,7 @@ otherwise.
    * - X5
      - The LO pins sit at 0 V and swing to -0.55 V, so a pad junction would clip them.
      - low
-     - Each pin is biased at vdd/2 by two 39 kohm rhigh, so it swings within 0.005 to 1.2 V.
+     - Each pin is biased at vdd/2 by two 39 kohm rhigh, so it swings between about 0.005 V and vdd.
        The LO still sees about 20 kohm.
      - Datasheet pin table; row ``low_lo_swing`` and ``lo_window`` at ss_hot.
    * - X6
@@ -384,8 +384,9 @@ otherwise.
    * - X8
      - Gates larger than the supply can leave the device rating.
      - high
-     - The amplitude loop holds the deepest gate trough at level1 less 0.29 V, which keeps the
-       gate peak near 1.3 V at every corner.
+     - The amplitude loop holds the deepest gate trough at level1 less about 0.33 V. Settled,
+       the largest device voltage is 1.33 V at ff_cold, but the loop starts with the tails at
+       full current and the cascodes see 1.67 V before it settles. Open.
      - Row ``device_stress`` at every corner.
    * - X9
      - The window trim barely moves the window with tuned drivers.
@@ -452,13 +453,15 @@ otherwise.
    * - Z3
      - A slow hold loop does not settle within a 30 ns run.
      - high
-     - The hold loop is sized to settle within the runs; the hold common mode and the loop's
-       control level are printed at every corner.
+     - The hold loop was made to settle within about 30 to 70 ns, and the fixture suggests the
+       hold level with a nodeset instead of forcing it. The hold level still drifts by 2 to
+       13 mV over the last 5 ns of the model bench's runs.
      - ``conversion.hold_cm_v`` and ``conversion.hold_ctl_v``.
    * - Z4
      - The hold-loop bench brackets the wrong conductance.
      - medium
-     - The bench uses the conductance range that the model bench prints.
+     - The bench now includes 40 uS, the low end of the 35 to 63 uS that the model bench
+       prints. The margin there is 12.6 degrees at ff_cold, so the row is open.
      - Row ``hold_loop_stability``.
    * - Z5
      - A hold pole of 160 MHz may be out of reach.
@@ -468,7 +471,8 @@ otherwise.
    * - Z6
      - The window target and the peak budget disagree.
      - medium
-     - The window was widened to about 15 ps at tt by 20 fF of interpolation.
+     - The window was widened to 16.4 ps at tt by 20 fF of interpolation. The peak is 175 mV at
+       tt but 100 and 128 mV at ss_hot and ss_cold, where the amplitude loop runs out of range.
      - Row ``window_peak``.
    * - Z7
      - A second-window count against the fixed turn-on level cannot see the RF trough.
@@ -479,7 +483,7 @@ otherwise.
      - The cascode drain-source margin is small.
      - medium
      - The coupling capacitor is 60 fF, so the drains swing about 1.25 times the gates, and
-       the amplitude loop bounds both.
+       the amplitude loop bounds both once settled (see X8 for the start-up overshoot).
      - Row ``device_stress``.
    * - Z9
      - Tank tuning and G1/G2 matching are not budgeted.

@@ -72,10 +72,14 @@ the M window. The hold capacitors are 0.1 pF cap_cmim. The RF pins are terminate
 rppd to vcm, and an rppd divider of about 90 uA with 10 pF of decoupling sets vcm to about
 0.14 VDD (0.15 to 0.19 V).
 
-``hold_loop`` holds (hp + hm)/2 at vcm. Two matched pMOS sources feed hp and hm from a common
-gate ``ctl``, and matched bleeds of about 1 uA in weak inversion keep the loop live when the
-windows need no current. A one-stage amplifier compares the average of hp and hm, sensed by
-two half-size gates, with vcm. The windows then carry signal only, and the pair is symmetric.
+``hold_loop`` holds (hp + hm)/2 at vcm. Two matched pMOS sources (48/1.4 um) feed hp and hm
+from a common gate ``ctl`` through cascodes and series clamps that limit the current once a
+hold node rises about 0.12 V above vcm. Matched weak-inversion bleeds of about 0.7 to 0.9 uA
+keep the loop live when the windows need no current. pMOS followers on hp and hm, averaged by
+two rhigh resistors, and a matched follower on vcm feed an nMOS pair whose output is ``ctl``.
+The windows then carry signal only, and the pair is symmetric. The loop was sized against
+window conductances of 100 and 500 uS, but the windows give only 35 to 63 uS, where its phase
+margin falls to 12.6 degrees at ff_cold (design notes).
 
 The core is drawn by layout/mixer_core.tcl (50.4 by 22.9 um). Each series pair is one
 diffusion strip. P and M, and hp and hm, are mirror images, each driver sits beside the buses

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import waves
+import window
 from waves import MeasureError, progress
 
 # The kit wraps each device in a subcircuit, so the expanded listing holds the inner PSP
@@ -122,10 +123,7 @@ def worst_pair(devices, voltages, pairs):
 
 def evaluate(record, devices, lo_period, periods):
     time = record["time"]
-    stop = float(time[-1])
-    start = stop - periods * lo_period
-    if start < time[0]:
-        raise MeasureError(f"{record.path}: record is shorter than {periods} LO periods")
+    start, stop = window.last_periods(record, lo_period, periods)
     waves.check_window(time, start, stop)
     inside = time >= start
     voltages = node_voltages(record, devices, inside)

@@ -21,14 +21,23 @@ blo lo_drive 0 v = v(lo_source) * (time > {lo_skip_until} ? 1 : (sin(3.14159265*
 rlo lo_drive lo_gen 50
 xlobalun lo_gen lop lom lo_balun
 
+* RF phase, up to three steps of rf_phase_step from rf_step_at, one every rf_step_every
+vrf_phase rf_phase_deg 0 pwl(0 {rf_phase} {rf_step_at} {rf_phase}
++ {rf_step_at+rf_step_ramp} {rf_phase+rf_phase_step} {rf_step_at+rf_step_every} {rf_phase+rf_phase_step}
++ {rf_step_at+rf_step_every+rf_step_ramp} {rf_phase+2*rf_phase_step}
++ {rf_step_at+2*rf_step_every} {rf_phase+2*rf_phase_step}
++ {rf_step_at+2*rf_step_every+rf_step_ramp} {rf_phase+3*rf_phase_step})
+
+* RF off from rf_off_at
+vrf_on rf_on 0 pwl(0 1 {rf_off_at} 1 {rf_off_at+rf_step_ramp} 0)
+
 * RF generator and balun
-vrf rf_source 0 dc 0 sin(0 {rf_emf} {rf_freq} 0 0 {rf_phase})
+brf rf_source 0 v = {rf_emf}*v(rf_on)*sin(6.283185307*{rf_freq}*time + 0.01745329252*v(rf_phase_deg))
 rrf rf_source rf_gen 50
 xrfbalun rf_gen rfp rfm rf_balun
 
 * matched reference copy for the available voltage
-vreference ref_source 0 dc 0 sin(0 {rf_emf} {rf_freq} 0 0 {rf_phase})
-rreference_source ref_source ref_gen 50
+rreference_source rf_source ref_gen 50
 xrefbalun ref_gen refp refm rf_balun
 rreference_load refp refm 100
 rreference_ground refm 0 1meg

@@ -8,7 +8,7 @@
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifm) v(refp) v(refm)
-tran 1p 48n
+tran 1p 108n
 wrdata ifrun.txt v(ifp) v(ifm) v(refp) v(refm)
 .endc
 

@@ -69,8 +69,8 @@ Switch core and hold nodes
 
 Path A (rfp to hp) and B (rfm to hm) close in the P window, C (rfm to hp) and D (rfp to hm) in
 the M window. The hold capacitors are 0.1 pF cap_cmim. The RF pins are terminated in 50 ohm
-rppd to vcm, and an rppd divider of about 90 uA with 10 pF of decoupling sets vcm to about
-0.14 VDD (0.15 to 0.19 V).
+rppd to vcm, and an rppd divider of about 90 uA with 10 pF of decoupling sets vcm. With the
+LO running it settles at 0.16 to 0.18 of VDD (0.187 to 0.221 V over the corners).
 
 ``hold_loop`` holds (hp + hm)/2 at vcm. Two matched pMOS sources (48/1.4 um) feed hp and hm
 from a common gate ``ctl`` through cascodes and series clamps that limit the current once a
@@ -78,7 +78,7 @@ hold node rises about 0.12 V above vcm. Matched weak-inversion bleeds of about 0
 keep the loop live when the windows need no current. pMOS followers on hp and hm, averaged by
 two rhigh resistors, and a matched follower on vcm feed an nMOS pair whose output is ``ctl``.
 The windows then carry signal only, and the pair is symmetric. The loop was sized against
-window conductances of 100 and 500 uS, but the windows give only 35 to 63 uS, where its phase
+window conductances of 100 and 500 uS, but the windows give only 35 to 61 uS, where its phase
 margin falls to 12.6 degrees at ff_cold (design notes).
 
 The core is drawn by layout/mixer_core.tcl (50.4 by 22.9 um). Each series pair is one
@@ -118,9 +118,9 @@ held at the pin voltage) into the hold node. Each hold node is a capacitance C_H
 voltage passes through a one-pole follower.
 
 The model bench (``model/bench.py``, a command bench) measures every parameter at the corner
-it runs at, from blocks of the extracted netlist. It first runs the whole IP for 30 ns in two
-RF phases and once without RF, which gives the transistor gain to compare and the settled hold
-level. AC runs of the RF balun with the terminations and the core give the pin transfer, of
+it runs at, from blocks of the extracted netlist. It first runs the whole IP once, with the
+RF at phase 0 until the loops have settled at 90 ns, then at phase 90 and then off for 40 ns
+each, which gives the transistor gain to compare and the settled hold level. AC runs of the RF balun with the terminations and the core give the pin transfer, of
 the middle node with G2 on give C_mid, and of the hold node with the follower give C_H and the
 follower gain and pole. A kernel transient then drives the LO path, the gate bias and the
 drawn core from an ideal supply, with the hold nodes clamped at the hold level. After 20 ns
@@ -147,9 +147,11 @@ Departures from the plan
   slow-corner capacitors, where the drive is weakest.
 * The gate buses of G1 and G2 share one level, 60 mV above the replica, because a mean above
   the turn-on level opens a second window with sinusoidal gates.
-* vcm is about 0.17 V at 1.2 V, as planned for the hold loop.
+* vcm settles at about 0.17 of VDD (0.209 V at tt), above the 0.14 of the plan.
 * The hold capacitors are 0.1 pF instead of 0.25 to 0.5 pF.
 * The model's kernel acts on the pin voltage in phase and in quadrature and has a separate
   hold term, where the plan had one conductance kernel acting on the difference of pin and
   hold (design notes).
-* Every zero-IF bench runs 30 ns.
+* Each zero-IF bench settles once per RF level rather than once per corner, because a step
+  from -30 to -6 dBm rings the hold loop for longer than a segment. The RF phase then steps
+  inside that run.

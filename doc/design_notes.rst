@@ -145,9 +145,10 @@ that the whole IP was still settling then: the hold common mode at tt fell from 
 to 0.059 V at 12 ns and 0.044 V at 24 ns, with a time constant of about 5 ns from the 0.12 VDD
 that the bench starts it at, and the gate levels follow it through the servo. The gain at tt
 read -5.72 dB at 12 ns and -4.75 dB at 30 ns, and at ss_cold -14.2 and -11.1 dB. Every zero-IF
-bench now runs 30 ns, as the plan had it, and reads its hold level from 29 to 30 ns. At 30 ns the
-hold common mode still moves by 0.15 to 2.1 mV over the last 5 ns (``model.hold_drift_mv``),
-most at ss_hot. The ifrun bench starts its FFT at 8 ns and was not changed. The crossed-corner
+bench was then made to run 30 ns, as the plan had it, and to read its hold level from 29 to
+30 ns. At 30 ns the hold common mode still moved by 0.15 to 2.1 mV over the last 5 ns
+(``model.hold_drift_mv``), most at ss_hot, and the ifrun bench still started its FFT at 8 ns.
+"Figures read before the IP settled" below gives the runs as they are now. The crossed-corner
 table below is from 12 ns runs. The longer runs and the model bench took CI from 19 to 53
 minutes on 8 cores, against the 30 minutes it aims at. A clean-clone CI of that tree spent
 623 s on the planted faults, most of it rerunning the five transients of ``lo_window`` for the
@@ -373,3 +374,44 @@ vdd (a scratch copy of the cell and bench) raised the worst margin to 41.7 degre
 of 50, and slows the loop's settling, which the 30 ns runs depend on. The loop needs a
 compensation that holds its unity gain under the hold pole at the lowest conductance, or
 windows with a larger conductance, and the row stays open.
+
+Figures read before the IP settled
+----------------------------------
+
+The zero-IF benches (``conversion``, ``compress0`` and the transistor run of ``model``) ran
+30 ns per transient and read the last 8 LO periods, ``ifrun`` started its FFT at 8 ns and
+``power`` averaged from 4 to 6 ns. None of them checked that its figure had settled. At
+ff_cold the amplitude loop starts with the tails at full current and pulls the gates from
+about 1.9 V to 1.0 V peak to peak over the first 20 ns, and the gate swing and the hold
+common mode then ring until about 60 to 75 ns. The published gain there was -4.19 dB,
+against -1.69 dB settled, and the compression of +1.07 dB came from the same unsettled runs.
+The row ``gain_settling`` now compares the gain with the same read taken 15 ns earlier in
+each phase. On the 30 ns runs it gave -1.18 dB at ff_cold against 0.05 dB (``signoff sim
+signoff/hoasmix.toml conversion --corner ff_cold`` with the 30 ns deck).
+
+A transient per phase that runs until the loops settle would take 540 ns per corner. Each
+bench now runs one transient per RF level instead, with the RF phase stepped inside it
+(``rf_phase_step`` in ``benches/fixture.inc``). Phase 0 runs to 90 ns, and every later phase,
+and the model's segment without RF, gets a segment of its own. Stand-alone runs of the whole
+IP with the extracted core (not kept in the project) set the segments.
+
+* At -30 dBm, with phase 0 read at 75 ns, the gain differed from the read 15 ns earlier by
+  0.05 to 0.07 dB at tt and ff_cold. Read at 90 ns it differed by under 0.01 dB at tt,
+  ss_hot and ff_cold. After a 90 degree step the IF settles within about 15 ns, so the
+  later segments are 40 ns.
+* At -6 dBm a phase step moves the hold common mode, and the hold loop, with its low margin
+  at the real window conductance, rings for 30 to 40 ns. With 40 ns segments and 0.5 ns
+  steps the -6 dBm gain differed from the read 15 ns earlier by up to 0.24 dB at ss_hot.
+  With 0.5 ns steps and 60 ns segments (tt, ss_hot) and with steps turned over 10 ns and
+  50 ns segments (tt, ss_hot, ff_cold) it stayed within 0.04 dB. The large-signal run
+  turns each step over 10 ns and holds it for 50 ns.
+* ``zero_if.py`` checks that the reference steps by the stated phase between reads, so a
+  read that falls outside its segment fails.
+
+The conversion bench now runs 130 ns at -30 dBm and 240 ns at -6 dBm, about 45 CPU minutes
+per corner, ``ifrun`` reads 68 to 108 ns and ``power`` 78 to 80 ns. Settled, the gain is
+-2.06, -3.48, -5.53, -1.69 and -4.26 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (spread
+3.84 dB), compression is -0.73 to -0.18 dB and the model is within -0.12 to +0.24 dB of the
+transistors (``signoff sim signoff/hoasmix.toml conversion`` and ``model`` at each corner).
+The window peak now misses at ff_hot too (129 mV), where the 30 ns runs read it before the
+amplitude loop had settled.

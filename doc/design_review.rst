@@ -453,10 +453,11 @@ otherwise.
    * - Z3
      - A slow hold loop does not settle within a 30 ns run.
      - high
-     - The hold loop was made to settle within about 30 to 70 ns, and the fixture suggests the
-       hold level with a nodeset instead of forcing it. The hold level still drifts by 2 to
-       13 mV over the last 5 ns of the model bench's runs.
-     - ``conversion.hold_cm_v`` and ``conversion.hold_ctl_v``.
+     - Each zero-IF bench steps the RF phase inside one run after 90 ns of settling, and rows
+       hold each read within 0.05 dB of the read 15 ns earlier. The 30 ns runs read ff_cold
+       2.5 dB low.
+     - Rows ``gain_settling``, ``large_settling``, ``model_settling``, ``ifrun_settling`` and
+       ``power_settling``.
    * - Z4
      - The hold-loop bench brackets the wrong conductance.
      - medium
@@ -471,8 +472,9 @@ otherwise.
    * - Z6
      - The window target and the peak budget disagree.
      - medium
-     - The window was widened to 16.4 ps at tt by 20 fF of interpolation. The peak is 175 mV at
-       tt but 100 and 128 mV at ss_hot and ss_cold, where the amplitude loop runs out of range.
+     - The window was widened to 16.4 ps at tt by 20 fF of interpolation. The peak is 170 mV at
+       tt but 145, 118 and 129 mV at ss_cold, ss_hot and ff_hot, the slow corners being where
+       the amplitude loop runs out of range.
      - Row ``window_peak``.
    * - Z7
      - A second-window count against the fixed turn-on level cannot see the RF trough.

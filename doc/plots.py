@@ -96,7 +96,7 @@ def plot_ifrun(run, output):
     # differential IF over the coherent 40 ns record
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.plot(time * 1e9, difference * 1e3, linewidth=0.8)
-    axes.axvspan(8, 48, color="grey", alpha=0.15, label="FFT record")
+    axes.axvspan(68, 108, color="grey", alpha=0.15, label="FFT record")
     finish(figure, axes, "time (ns)", "ifp - ifm (mV)",
            "25 MHz IF at tt, -30 dBm", output)
 

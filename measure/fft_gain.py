@@ -85,6 +85,8 @@ def parse(argv):
                         help="window length in s")
     parser.add_argument("--if-freq", type=float, default=25e6, metavar="HZ")
     parser.add_argument("--rf-freq", type=float, default=24.1e9, metavar="HZ")
+    parser.add_argument("--settle-shift", type=float, metavar="SECONDS",
+                        help="take the gain again from a window this much earlier and print the change")
     parser.add_argument("--points", type=int, default=2**16, metavar="N",
                         help="uniform resampling points")
     parser.add_argument("--if-nodes", nargs=2, metavar=("PLUS", "MINUS"), default=["ifp", "ifm"])
@@ -92,6 +94,8 @@ def parse(argv):
     options = parser.parse_args(argv)
     if not (options.length > 0 and options.if_freq > 0 and options.rf_freq > 0):
         parser.error("length and frequencies must be positive")
+    if options.settle_shift is not None and not options.settle_shift > 0:
+        parser.error("settle shift must be positive")
     return options
 
 
@@ -102,8 +106,14 @@ def main(argv=None):
     time = record["time"]
     progress(f"read {path}: {time.size} points, {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns")
     start = options.start if options.start is not None else float(time[-1]) - options.length
-    return coherent_gain(record, start, options.length, options.if_freq, options.rf_freq,
-                         options.points, options.if_nodes, options.ref_nodes)
+    figures = coherent_gain(record, start, options.length, options.if_freq, options.rf_freq,
+                            options.points, options.if_nodes, options.ref_nodes)
+    if options.settle_shift:
+        earlier = coherent_gain(record, start - options.settle_shift, options.length,
+                                options.if_freq, options.rf_freq, options.points,
+                                options.if_nodes, options.ref_nodes)
+        figures["gain_settle_db"] = figures["gain_db"] - earlier["gain_db"]
+    return figures
 
 
 if __name__ == "__main__":

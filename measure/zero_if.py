@@ -11,6 +11,9 @@ import numpy as np
 import waves
 from waves import MeasureError, progress
 
+# largest error of the reference's phase step between two reads
+PHASE_TOLERANCE_DEG = 5.0
+
 
 @dataclass
 class Settled:
@@ -18,18 +21,22 @@ class Settled:
     if_cm_v: float | None
     hold_cm_v: float | None
     vref_v: float | None
+    vref_phase_deg: float | None = None
 
 
 def settle(record, lo_period, periods, rf_ratio=3, if_nodes=("ifp", "ifm"),
-           hold_nodes=("hp", "hm"), ref_nodes=("refp", "refm")):
+           hold_nodes=("hp", "hm"), ref_nodes=("refp", "refm"), stop=None):
+    # read the periods that end at stop, by default the end of the record
     time = record["time"]
     span = periods * lo_period
-    stop = float(time[-1])
+    if stop is None:
+        stop = float(time[-1])
     start = stop - span
     if start < time[0]:
         raise MeasureError(
             f"{record.path}: record spans {(time[-1] - time[0]) * 1e9:.4g} ns, "
-            f"{periods} LO periods need {span * 1e9:.4g} ns")
+            f"{periods} LO periods need {span * 1e9:.4g} ns before {stop * 1e9:.4g} ns")
+    waves.check_window(time, start, stop)
 
     if_v = waves.mean(time, waves.differential(record, *if_nodes), start, stop)
 
@@ -41,14 +48,30 @@ def settle(record, lo_period, periods, rf_ratio=3, if_nodes=("ifp", "ifm"),
     if all(waves.has_trace(record, node) for node in hold_nodes):
         hold_cm_v = waves.mean(time, waves.common_mode(record, *hold_nodes), start, stop)
 
-    vref_v = None
+    vref_v = vref_phase_deg = None
     if waves.has_differential(record, *ref_nodes):
         cycles = periods * rf_ratio
         if abs(cycles - round(cycles)) > 1e-6:
             raise MeasureError(f"{periods} LO periods hold {cycles:g} RF periods, not a whole number")
         reference = waves.differential(record, *ref_nodes)
-        vref_v, _, _ = waves.fit_sine(time, reference, start, stop, rf_ratio / lo_period)
-    return Settled(if_v, if_cm_v, hold_cm_v, vref_v)
+        frequency = rf_ratio / lo_period
+        vref_v, phase, _ = waves.fit_sine(time, reference, start, stop, frequency)
+
+        # refer the fitted phase to time zero, so that reads at different times compare
+        vref_phase_deg = math.degrees(phase - 2 * math.pi * frequency * start) % 360
+    return Settled(if_v, if_cm_v, hold_cm_v, vref_v, vref_phase_deg)
+
+
+def check_phases(label, settled, tolerance_deg):
+    # The reference must step by the stated phases, which shows that each read lies in its phase.
+    phases = list(settled)
+    first = settled[phases[0]].vref_phase_deg
+    for phase in phases[1:]:
+        error = (settled[phase].vref_phase_deg - first - (phase - phases[0]) + 180) % 360 - 180
+        if abs(error) > tolerance_deg:
+            raise MeasureError(
+                f"{label} reference at phase {phase:g} deg is {error:+.3g} deg off its step "
+                f"from phase {phases[0]:g} deg")
 
 
 def quadrature_pairs(phases):
@@ -88,25 +111,49 @@ def format_phases(phases):
     return " ".join(f"{phase:g}" for phase in phases)
 
 
-def measure_group(label, rundir, pattern, phases, options, vref_given):
-    if "{phase}" not in pattern:
-        raise MeasureError(f"file pattern '{pattern}' has no {{phase}} field")
+def read_group(label, rundir, pattern, phases, ends):
     if len(set(phases)) != len(phases):
         raise MeasureError(f"{label} phases repeat: {format_phases(phases)}")
+    if ends is not None and len(ends) != len(phases):
+        raise MeasureError(f"{label} has {len(ends)} read ends for {len(phases)} phases")
 
-    # read every phase first
+    # One record per phase, or one record in which the phases follow each other.
+    if "{phase}" in pattern:
+        paths = {phase: Path(rundir) / pattern.format(phase=f"{phase:g}") for phase in phases}
+    elif ends is None:
+        raise MeasureError(f"file pattern '{pattern}' has no {{phase}} field and no read ends")
+    else:
+        paths = {phase: Path(rundir) / pattern for phase in phases}
+
     records = {}
-    for phase in phases:
-        path = Path(rundir) / pattern.format(phase=f"{phase:g}")
-        records[phase] = waves.read_wrdata(path)
-        time = records[phase]["time"]
-        progress(f"read {path}: {time.size} points, {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns")
+    loaded = {}
+    for phase, path in paths.items():
+        if path not in loaded:
+            loaded[path] = waves.read_wrdata(path)
+            time = loaded[path]["time"]
+            progress(f"read {path}: {time.size} points, {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns")
+        records[phase] = loaded[path]
+    if ends is None:
+        ends = [float(records[phase]["time"][-1]) for phase in phases]
+    return records, dict(zip(phases, ends))
+
+
+def measure_group(label, rundir, pattern, phases, options, vref_given, ends=None):
+    records, ends = read_group(label, rundir, pattern, phases, ends)
+    return measure_records(label, records, ends, options, vref_given)
+
+
+def measure_records(label, records, ends, options, vref_given, shift=0.0):
+    stops = {phase: end - shift for phase, end in ends.items()}
+    if shift:
+        progress(f"{label} read again {shift * 1e9:.4g} ns earlier")
 
     # settle each phase
     settled = {}
     for phase, record in records.items():
         settled[phase] = settle(record, options.lo_period, options.periods, options.rf_ratio,
-                                options.if_nodes, options.hold_nodes, options.ref_nodes)
+                                options.if_nodes, options.hold_nodes, options.ref_nodes,
+                                stops[phase])
         progress(f"{label} phase {phase:g} deg: IF {settled[phase].if_v * 1e3:.5g} mV")
 
     # take reference amplitude
@@ -120,6 +167,7 @@ def measure_group(label, rundir, pattern, phases, options, vref_given):
             raise MeasureError(
                 f"{label} reference columns {' '.join(options.ref_nodes)} missing "
                 f"for phase {' '.join(missing)} and no reference level given")
+        check_phases(label, settled, options.phase_tolerance)
         vref_v = float(np.mean(levels))
         spread = (max(levels) - min(levels)) / vref_v
         if spread > options.vref_tolerance:
@@ -172,12 +220,20 @@ def parse(argv):
     parser.add_argument("--small-phases", type=float, nargs="+", metavar="DEG", default=[0.0, 90.0])
     parser.add_argument("--large-phases", type=float, nargs="+", metavar="DEG",
                         default=[0.0, 45.0, 90.0, 135.0])
+    parser.add_argument("--small-ends", type=float, nargs="+", metavar="SECONDS",
+                        help="time at which each small-signal phase's read ends, in phase order")
+    parser.add_argument("--large-ends", type=float, nargs="+", metavar="SECONDS",
+                        help="time at which each large-signal phase's read ends, in phase order")
+    parser.add_argument("--settle-shift", type=float, metavar="SECONDS",
+                        help="read each group again this much earlier and print the gain change")
     parser.add_argument("--vref-small", type=float, metavar="VOLTS",
                         help="small-signal reference amplitude in V")
     parser.add_argument("--vref-large", type=float, metavar="VOLTS",
                         help="large-signal reference amplitude in V")
     parser.add_argument("--vref-tolerance", type=float, default=0.01, metavar="FRACTION",
                         help="largest relative spread of the reference over phases")
+    parser.add_argument("--phase-tolerance", type=float, default=PHASE_TOLERANCE_DEG, metavar="DEG",
+                        help="largest error of the reference's phase steps")
     parser.add_argument("--ref-load", type=float, default=100.0, metavar="OHMS",
                         help="matched load across the reference nodes")
     parser.add_argument("--rf-ratio", type=float, default=3.0, metavar="RATIO",
@@ -191,7 +247,21 @@ def parse(argv):
     if (not options.lo_period > 0 or options.periods < 1 or not options.rf_ratio > 0
             or not options.ref_load > 0):
         parser.error("LO period, periods, RF ratio and reference load must be positive")
+    if options.settle_shift is not None and not options.settle_shift > 0:
+        parser.error("settle shift must be positive")
     return options
+
+
+def group_figures(label, pattern, phases, ends, vref_given, options):
+    # gain at the read ends, and its change from the reads settle_shift earlier
+    records, ends = read_group(label, options.rundir, pattern, phases, ends)
+    gain_db, settled, vref_v = measure_records(label, records, ends, options, vref_given)
+    settle_db = None
+    if options.settle_shift:
+        earlier_db, _, _ = measure_records(label, records, ends, options, vref_given,
+                                           options.settle_shift)
+        settle_db = gain_db - earlier_db
+    return gain_db, settle_db, settled, vref_v
 
 
 def main(argv=None):
@@ -200,17 +270,23 @@ def main(argv=None):
     settled_first = None
 
     if options.small is not None:
-        gain_db, settled, vref_v = measure_group("small", options.rundir, options.small,
-                                                 options.small_phases, options, options.vref_small)
+        gain_db, settle_db, settled, vref_v = group_figures(
+            "small", options.small, options.small_phases, options.small_ends, options.vref_small,
+            options)
         figures["gain_db"] = gain_db
         figures["rf_level_dbm"] = level_dbm(vref_v, options.ref_load)
+        if settle_db is not None:
+            figures["gain_settle_db"] = settle_db
         settled_first = ("small", settled)
 
     if options.large is not None:
-        gain_large_db, settled, vref_v = measure_group("large", options.rundir, options.large,
-                                                       options.large_phases, options, options.vref_large)
+        gain_large_db, settle_db, settled, vref_v = group_figures(
+            "large", options.large, options.large_phases, options.large_ends, options.vref_large,
+            options)
         figures["gain_large_db"] = gain_large_db
         figures["rf_level_large_dbm"] = level_dbm(vref_v, options.ref_load)
+        if settle_db is not None:
+            figures["gain_large_settle_db"] = settle_db
         if "gain_db" in figures:
             figures["gain_change_db"] = gain_large_db - figures["gain_db"]
         settled_first = settled_first or ("large", settled)

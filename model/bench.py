@@ -26,7 +26,12 @@ RF_FREQ = 3 * LO_FREQ
 POINTS = 256
 PERIODS = 8
 PHASES = (0.0, 90.0)
-OFFSET_RECORD = "transistor_off.txt"
+
+# one transistor run: the first phase until the loops settle, then each later phase and the
+# run without RF for one segment each, every read taken at the end of its segment
+SETTLE = 90e-9
+SEGMENT = 40e-9
+SETTLE_SHIFT = 15e-9
 
 
 def render(template, tokens, seen=()):
@@ -64,41 +69,47 @@ def simulate(rundir, name, template, tokens):
             raise MeasureError(f"ngspice reported '{line.strip()}' on {deck.name}")
 
 
-def settled_if(rundir, name, lo_period):
-    record = waves.read_wrdata(rundir / name)
-    return zero_if.settle(record, lo_period, PERIODS, 3, ("ifp", "ifm"), ("xdut.hp", "xdut.hm"),
-                          ("refp", "refm") if name != OFFSET_RECORD else ("none", "none"))
+def transistor_reads(record, lo_period, shift):
+    ends = [SETTLE + index * SEGMENT for index in range(len(PHASES) + 1)]
+    settled = {phase: zero_if.settle(record, lo_period, PERIODS, 3, ("ifp", "ifm"),
+                                     ("xdut.hp", "xdut.hm"), ("refp", "refm"), end - shift)
+               for phase, end in zip(PHASES, ends)}
+    zero_if.check_phases("transistor", settled, zero_if.PHASE_TOLERANCE_DEG)
+    offset = zero_if.settle(record, lo_period, PERIODS, 3, ("ifp", "ifm"), ("xdut.hp", "xdut.hm"),
+                            ("none", "none"), ends[-1] - shift)
 
-
-def transistor_gain(rundir, tokens, lo_period):
-    simulate(rundir, "transistor", "transistor.sp", tokens)
-
-    # each phase less the IF that the run without RF settles to
-    offset = settled_if(rundir, OFFSET_RECORD, lo_period)
-    settled = {phase: settled_if(rundir, f"transistor_p{phase:g}.txt", lo_period)
-               for phase in PHASES}
+    # each phase less the IF that the segment without RF settles to
     vref = float(np.mean([item.vref_v for item in settled.values()]))
     signal = {phase: item.if_v - offset.if_v for phase, item in settled.items()}
     amplitude = zero_if.combine(signal)
     if not amplitude > 0 or not vref > 0:
         raise MeasureError("transistor IF or reference amplitude is zero")
-    gain_db = 20 * math.log10(amplitude / vref)
     progress(f"transistor IF {' '.join(f'{value * 1e3:.4g}' for value in signal.values())} mV "
              f"at {' '.join(f'{phase:g}' for phase in PHASES)} deg after an offset of "
-             f"{offset.if_v * 1e3:.4g} mV, reference {vref * 1e3:.5g} mV")
+             f"{offset.if_v * 1e3:.4g} mV, reference {vref * 1e3:.5g} mV, "
+             f"read {shift * 1e9:.3g} ns before the segment ends")
+    return 20 * math.log10(amplitude / vref), offset
 
-    # hold level and its drift over the last 5 ns, and the G2 top level
+
+def transistor_gain(rundir, tokens, lo_period):
+    stop = SETTLE + len(PHASES) * SEGMENT
+    simulate(rundir, "transistor", "transistor.sp",
+             {**tokens, "$STEP_AT": f"{SETTLE:.4e}", "$STEP_EVERY": f"{SEGMENT:.4e}",
+              "$OFF_AT": f"{SETTLE + (len(PHASES) - 1) * SEGMENT:.4e}", "$STOP": f"{stop:.4e}"})
+    record = waves.read_wrdata(rundir / "transistor.txt")
+    gain_db, offset = transistor_reads(record, lo_period, 0.0)
+    earlier_db, _ = transistor_reads(record, lo_period, SETTLE_SHIFT)
+
+    # hold level and its drift over the last 5 ns, and the G2 top level at the end of phase 0
     hold_level = offset.hold_cm_v
-    record = waves.read_wrdata(rundir / OFFSET_RECORD)
     time = record["time"]
     common = waves.common_mode(record, "xdut.hp", "xdut.hm")
-    earlier = waves.mean(time, common, time[-1] - 5e-9 - PERIODS * lo_period, time[-1] - 5e-9)
+    earlier = waves.mean(time, common, stop - 5e-9 - PERIODS * lo_period, stop - 5e-9)
     drift_mv = (hold_level - earlier) * 1e3
-    record = waves.read_wrdata(rundir / "transistor_p0.txt")
-    last = record["time"] >= record["time"][-1] - lo_period
+    last = (time >= SETTLE - lo_period) & (time <= SETTLE)
     g2_level = float(np.mean([waves.trace(record, node)[last].max()
                               for node in ("xdut.g2p", "xdut.g2m")]))
-    return gain_db, offset.if_v, hold_level, drift_mv, g2_level
+    return gain_db, gain_db - earlier_db, offset.if_v, hold_level, drift_mv, g2_level
 
 
 def main(argv=None):
@@ -124,8 +135,8 @@ def main(argv=None):
               "$RF_FREQ": f"{RF_FREQ:.7e}"}
 
     # transistors first: the gain to compare, the hold level and the G2 top level
-    transistor_db, offset_v, hold_level, drift_mv, g2_level = transistor_gain(rundir, tokens,
-                                                                              lo_period)
+    transistor_db, settle_db, offset_v, hold_level, drift_mv, g2_level = transistor_gain(
+        rundir, tokens, lo_period)
     progress(f"transistor gain {transistor_db:.4g} dB, hold level {hold_level:.4g} V "
              f"({drift_mv:+.3g} mV over the last 5 ns), G2 top {g2_level:.4g} V")
 
@@ -161,6 +172,7 @@ def main(argv=None):
     model_db = run_model.zero_if_gain(params, source.transfer, Path(options.model_build), rundir)
     error_db = model_db - transistor_db
     print(f"transistor_gain_db = {transistor_db:.5g}")
+    print(f"transistor_settle_db = {settle_db:.4g}")
     print(f"model_gain_db = {model_db:.5g}")
     print(f"if_offset_mv = {offset_v * 1e3:.4g}")
     print(f"hold_level_v = {hold_level:.5g}")

@@ -10,18 +10,13 @@ set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm) v(xdut.g2p) v(xdut.g2m)
 
-* small signal, two phases
-foreach phase 0 90
-  alterparam rf_phase = $phase
-  reset
-  tran 1p 30n
-  wrdata transistor_p{$phase}.txt v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm) v(xdut.g2p) v(xdut.g2m)
-end
-
-* no RF, for the offset that each phase carries
-alterparam rf_emf = 0
+* phase 0 until the loops settle, phase 90, then no RF for the offset
+alterparam rf_phase_step = 90
+alterparam rf_step_at = $STEP_AT
+alterparam rf_step_every = $STEP_EVERY
+alterparam rf_off_at = $OFF_AT
 reset
-tran 1p 30n
-wrdata transistor_off.txt v(ifp) v(ifm) v(xdut.hp) v(xdut.hm)
+tran 1p $STOP
+wrdata transistor.txt v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm) v(xdut.g2p) v(xdut.g2m)
 .endc
 .end

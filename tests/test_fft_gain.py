@@ -113,3 +113,29 @@ def test_cli_garbled_record_fails_without_figures(cases, script, case):
     assert result.returncode != 0
     assert " = " not in result.stdout
     assert "error: " in result.stderr and "Traceback" not in result.stderr
+
+
+@pytest.mark.parametrize("growth", [0.1, -0.1])
+def test_settle_shift_gives_gain_change_between_windows(tmp_path, wrdata, timebase, script,
+                                                        parse_figures, growth):
+    # the IF amplitude steps by growth where the earlier window ends, one IF period before the end
+    time = timebase(2 * LENGTH, 160000, seed=8)
+    envelope = IF_AMP * np.where(time < LENGTH, 1, 1 + growth)
+    difference = envelope * np.cos(2 * math.pi * IF * time + 0.3)
+    reference = REF_AMP * np.cos(2 * math.pi * RF * time + 1.0)
+    wrdata(tmp_path / "conv_if.txt", time,
+           {"v(ifp)": 0.5 + difference / 2, "v(ifm)": 0.5 - difference / 2,
+            "v(refp)": reference / 2, "v(refm)": -reference / 2})
+    result = script("fft_gain.py", tmp_path, "--file", "conv_if.txt", "--settle-shift", LENGTH)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10((1 + growth) * IF_AMP / REF_AMP), abs=0.01)
+    assert figures["gain_settle_db"] == pytest.approx(20 * math.log10(1 + growth), abs=0.01)
+
+
+def test_settle_shift_before_record_start_fails(record_path, script):
+    result = script("fft_gain.py", record_path.parent, "--file", record_path.name,
+                    "--start", START, "--settle-shift", 2e-9)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "does not cover the window" in result.stderr

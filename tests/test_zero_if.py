@@ -194,3 +194,113 @@ def test_cli_missing_if_column_fails_without_figures(tmp_path, wrdata, timebase,
     assert result.returncode != 0
     assert " = " not in result.stdout
     assert "no column 'ifm'" in result.stderr
+
+
+def settling_record(path, wrdata, timebase, segments, amplitude, phi, vref, tau, seed=20):
+    # Each segment steps the RF phase, and the IF relaxes to its new level with tau.
+    stop = segments[-1][0]
+    time = timebase(stop, int(stop / 1e-12), seed=seed)
+    difference = np.zeros_like(time)
+    carrier = np.zeros_like(time)
+    level, begin = 0.0, 0.0
+    for end, phase in segments:
+        inside = (time >= begin) & (time <= end)
+        theta = math.radians(phase)
+        target = amplitude * math.cos(theta + phi)
+        difference[inside] = target + (level - target) * np.exp(-(time[inside] - begin) / tau)
+        carrier[inside] = np.cos(2 * math.pi * RF * time[inside] + theta + 0.3)
+        level, begin = target + (level - target) * math.exp(-(end - begin) / tau), end
+    difference += 2e-3 * np.sin(2 * math.pi * time / LO_PERIOD + 0.4)
+    columns = {"v(ifp)": IF_CM + difference / 2, "v(ifm)": IF_CM - difference / 2,
+               "v(refp)": vref / 2 * carrier, "v(refm)": -vref / 2 * carrier}
+    wrdata(path, time, columns)
+
+
+def mean_decay(begin, start, stop, tau):
+    return tau * (math.exp(-(start - begin) / tau) - math.exp(-(stop - begin) / tau)) / (stop - start)
+
+
+def test_one_record_reads_each_phase_at_its_own_end(tmp_path, wrdata, timebase):
+    settling_record(tmp_path / "run.txt", wrdata, timebase, [(20e-9, 0), (40e-9, 90)],
+                    0.02, 0.5, 0.05, 1e-9)
+    figures = zero_if.main([str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "run.txt",
+                            "--small-ends", "20e-9", "40e-9"])
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.02 / 0.05), abs=0.01)
+
+    # each phase comes from its own segment
+    options = zero_if.parse([str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "run.txt"])
+    _, settled, _ = zero_if.measure_group("small", tmp_path, "run.txt", [0.0, 90.0], options, None,
+                                          [20e-9, 40e-9])
+    assert settled[0.0].if_v == pytest.approx(0.02 * math.cos(0.5), abs=5e-5)
+    assert settled[90.0].if_v == pytest.approx(-0.02 * math.sin(0.5), abs=5e-5)
+
+
+@pytest.mark.parametrize("start_level", [0.0, 0.04])
+def test_settle_shift_gives_gain_change_of_a_settling_record(tmp_path, wrdata, timebase, start_level):
+    # phase 0 relaxes from start_level with 6 ns, phase 90 is settled
+    tau, end, shift = 6e-9, 40e-9, 15e-9
+    amplitude, phi = 0.02, 0.0
+    settling_record(tmp_path / "p0.txt", wrdata, timebase, [(end, 0)], amplitude, phi, 0.05, 1e-12)
+    settling_record(tmp_path / "p90.txt", wrdata, timebase, [(end, 90)], amplitude, phi, 0.05,
+                    1e-12, seed=21)
+    record = read_wrdata(tmp_path / "p0.txt")
+    time = record["time"]
+    target = amplitude
+    slow = target + (start_level - target) * np.exp(-time / tau)
+    wrdata(tmp_path / "p0.txt", time,
+           {"v(ifp)": IF_CM + slow / 2, "v(ifm)": IF_CM - slow / 2,
+            "v(refp)": record["v(refp)"], "v(refm)": record["v(refm)"]})
+
+    figures = zero_if.main([str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "p{phase}.txt",
+                            "--settle-shift", str(shift)])
+    # phase 90 reads -amplitude sin(phi), which is zero here
+    span = 8 * LO_PERIOD
+    read = {}
+    for stop in (end, end - shift):
+        level = target + (start_level - target) * mean_decay(0, stop - span, stop, tau)
+        read[stop] = 20 * math.log10(abs(level) / 0.05)
+    expected = read[end] - read[end - shift]
+    assert abs(expected) > 0.1
+    assert figures["gain_settle_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(read[end], abs=0.01)
+
+
+def test_settle_shift_on_large_group_and_none_when_settled(tmp_path, wrdata, timebase):
+    for pattern, phases, seed in (("ss_p{phase}.txt", [0, 90], 0), ("ls_p{phase}.txt", [0, 45, 90, 135], 10)):
+        for index, phase in enumerate(phases):
+            settling_record(tmp_path / pattern.format(phase=phase), wrdata, timebase,
+                            [(20e-9, phase)], 0.02, 0.5, 0.05, 1e-9, seed=seed + index)
+    figures = zero_if.main([str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "ss_p{phase}.txt",
+                            "--large", "ls_p{phase}.txt", "--settle-shift", "10e-9"])
+    assert figures["gain_settle_db"] == pytest.approx(0, abs=0.005)
+    assert figures["gain_large_settle_db"] == pytest.approx(0, abs=0.005)
+
+
+def test_one_record_without_ends_or_with_wrong_ends_fails(tmp_path, wrdata, timebase):
+    settling_record(tmp_path / "run.txt", wrdata, timebase, [(20e-9, 0), (40e-9, 90)],
+                    0.02, 0.5, 0.05, 1e-9)
+    base = [str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "run.txt"]
+    with pytest.raises(MeasureError, match="no read ends"):
+        zero_if.main(base)
+    with pytest.raises(MeasureError, match="1 read ends for 2 phases"):
+        zero_if.main(base + ["--small-ends", "20e-9"])
+    with pytest.raises(MeasureError, match="does not cover"):
+        zero_if.main(base + ["--small-ends", "20e-9", "41e-9"])
+    with pytest.raises(MeasureError, match="LO periods need"):
+        zero_if.main(base + ["--small-ends", "20e-9", "40e-9", "--settle-shift", "39.5e-9"])
+
+
+@pytest.mark.parametrize("ends", [["40e-9", "20e-9"], ["20e-9", "20.5e-9"]])
+def test_read_outside_its_phase_fails_on_the_reference_phase(tmp_path, wrdata, timebase, ends):
+    settling_record(tmp_path / "run.txt", wrdata, timebase, [(20e-9, 0), (40e-9, 90)],
+                    0.02, 0.5, 0.05, 1e-9)
+    with pytest.raises(MeasureError, match="deg off its step"):
+        zero_if.main([str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "run.txt",
+                      "--small-ends", *ends])
+
+
+def test_per_phase_records_with_a_wrong_phase_fail(tmp_path, wrdata, timebase):
+    write_phases(tmp_path, "p{phase}.txt", [0, 45], linear(0.02, 0.5), 0.05, wrdata, timebase)
+    (tmp_path / "p45.txt").rename(tmp_path / "p90.txt")
+    with pytest.raises(MeasureError, match="-45 deg off its step"):
+        zero_if.main([str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "p{phase}.txt"])

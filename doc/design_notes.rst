@@ -368,10 +368,10 @@ model bench measures only 38 to 63 uS with near-sinusoidal gates (``model.hold_c
 of a clean-clone run of commit b4e8423). The loop gain rises as the conductance falls, and at
 40 uS the phase margin of ``signoff sim signoff/hoasmix.toml hold_loop`` is 12.6 degrees at
 ff_cold (1.32 V, -40 C) and 17.3 degrees at tt at the same supply and temperature end. The
-bench now includes 40 uS. In the whole-IP runs the hold common mode still drifts by 2 to 13 mV
-over the last 5 ns of a 30 ns run (``model.hold_drift_mv``). A 1.5 pF capacitor from ctl to
-vdd (a scratch copy of the cell and bench) raised the worst margin to 41.7 degrees, still short
-of 50, and slows the loop's settling, which the 30 ns runs depend on. The loop needs a
+bench now includes 40 uS. In the 30 ns whole-IP runs of that design the hold common mode still
+drifted by 2 to 13 mV over the last 5 ns (``model.hold_drift_mv``). A 1.5 pF capacitor from
+ctl to vdd (a scratch copy of the cell and bench) raised the worst margin to 41.7 degrees,
+still short of 50, and slows the loop's settling. The loop needs a
 compensation that holds its unity gain under the hold pole at the lowest conductance, or
 windows with a larger conductance, and the row stays open.
 

@@ -21,8 +21,8 @@ build/%.spice: cells/%.sch cells/%.sym
 test: netlists
 	python3 -m pytest -q tests --basetemp=build/pytest
 
-# The two configurations run side by side to keep CI near 30 minutes; the core's report
-# follows the top level's, and either verdict failing fails the target.
+# The two configurations run side by side; the core's report follows the top level's,
+# and either verdict failing fails the target.
 signoff: netlists layout model
 	@mkdir -p build
 	signoff run signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \

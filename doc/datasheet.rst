@@ -55,7 +55,7 @@ Pins
    * - rfp, rfm
      - input
      - RF from a 100 ohm differential source. Each pin is terminated in 50 ohm to vcm, about
-       0.14 VDD.
+       0.17 VDD with the LO running (0.187 to 0.221 V).
    * - lop, lom
      - input
      - LO from a 0 dBm, 50 ohm generator through a 1:2 balun. The pins are not terminated. Each
@@ -132,13 +132,20 @@ symmetrically, because the window is a phase difference between the two tanks.
 Performance
 -----------
 
-Every figure below comes from one clean-clone ``bash .ci/run`` of commit bab9564, which runs
+Every figure below comes from one clean-clone ``bash .ci/run`` of commit 19df4c1, which runs
 ``signoff run signoff/hoasmix.toml`` whole at the trim code of ``benches/trim.inc``. The
 switch core and its drivers are the capacitance-only extraction of the drawn ``mixer_core``,
 the coils are the lumped models of the top level and every other block is its schematic. The
 loop benches simulate their cell alone. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V,
--40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C). The gain
-spread over the corners is 3.33 dB against 4 dB.
+-40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C).
+
+The zero-IF figures are read once the loops have settled. Each RF level runs as one transient
+with a 1 ps step: the RF stays at phase 0 until 90 ns, and each further phase has a segment of
+its own, 40 ns at -30 dBm and 50 ns at -6 and 0 dBm. Each figure is the mean over the last 8
+LO periods of its segments. The settling rows compare it with the same read 15 ns earlier,
+and they hold the 25 MHz IF record (68 to 108 ns) and the supply power (78 to 80 ns) in the
+same way. The gain spread over the corners is 3.84 dB against 4 dB, and the gain is
+highest at ff_cold (1.32 V, -40 C).
 
 .. list-table::
    :header-rows: 1
@@ -152,21 +159,21 @@ spread over the corners is 3.33 dB against 4 dB.
      - ff_hot
    * - Conversion gain (``conversion.gain_db``)
      - at least -12 dB
-     - -2.15 dB
-     - -3.45 dB
-     - -5.48 dB
-     - -4.19 dB
-     - -4.33 dB
+     - -2.06 dB
+     - -3.48 dB
+     - -5.53 dB
+     - -1.69 dB
+     - -4.26 dB
    * - Gain at -6 dBm less small-signal gain (``conversion.gain_change_db``)
      - -1 to +1 dB
-     - +0.05 dB
-     - +0.25 dB
-     - -0.38 dB
-     - +1.07 dB
-     - -0.64 dB
+     - -0.19 dB
+     - -0.28 dB
+     - -0.73 dB
+     - -0.18 dB
+     - -0.54 dB
    * - 25 MHz IF gain, coherent FFT (``ifrun.gain_db``)
      - at least -12 dB
-     - -2.94 dB
+     - -2.31 dB
      -
      -
      -
@@ -180,7 +187,7 @@ spread over the corners is 3.33 dB against 4 dB.
      -
    * - Supply power (``power.supply_mw``)
      - at most 30 mW
-     - 7.68 mW
+     - 6.49 mW
      -
      -
      -
@@ -208,11 +215,11 @@ spread over the corners is 3.33 dB against 4 dB.
      - 75.2 ns
    * - Model gain less transistor gain (``model.gain_error_db``)
      - -1 to +1 dB
-     - -0.28 dB
-     - -0.59 dB
-     - -0.62 dB
-     - +1.83 dB
-     - -0.06 dB
+     - +0.21 dB
+     - +0.24 dB
+     - +0.16 dB
+     - +0.04 dB
+     - -0.12 dB
    * - Noise figure, single sideband, estimate (``noise.nf_ssb_db``, stretch)
      - at most 20 dB
      - 34.1 dB
@@ -228,9 +235,9 @@ spread over the corners is 3.33 dB against 4 dB.
      -
      -
 
-The project adds rows of its own. Their figures come from the same run, except that the hold
-loop's margin is at window conductances of 100 and 500 uS (at 40 uS it is 12.6 degrees at
-ff_cold, 1.32 V, -40 C, from ``signoff sim signoff/hoasmix.toml hold_loop``).
+The project adds rows of its own, with figures from the same run. The hold loop's margin is the
+worst at a window conductance of 40 uS, near the 35 to 61 uS that the model bench measures;
+at 100 and 500 uS it is 58.9 degrees or more.
 
 .. list-table::
    :header-rows: 1
@@ -272,18 +279,18 @@ ff_cold, 1.32 V, -40 C, from ``signoff sim signoff/hoasmix.toml hold_loop``).
      - 0.00 ps
    * - Window peak over the turn-on level (``conversion.gate_peak_mv``)
      - at least 160 mV
-     - 175 mV
-     - 128 mV
-     - 100 mV
-     - 227 mV
-     - 175 mV
+     - 170 mV
+     - 145 mV
+     - 118 mV
+     - 166 mV
+     - 129 mV
    * - Hold pole (``model.hold_pole_mhz``)
      - at least 160 MHz
-     - 51.3 MHz
-     - 64.8 MHz
-     - 47.6 MHz
-     - 47.0 MHz
-     - 40.8 MHz
+     - 50.8 MHz
+     - 62.3 MHz
+     - 45.3 MHz
+     - 48.5 MHz
+     - 41.2 MHz
    * - Largest thin-oxide device voltage, -6 dBm (``stress.stress_max_v``)
      - at most 1.32 V
      - 1.271 V
@@ -300,11 +307,46 @@ ff_cold, 1.32 V, -40 C, from ``signoff sim signoff/hoasmix.toml hold_loop``).
      -
    * - Hold common mode (``conversion.hold_cm_v``)
      - -0.05 to 0.30 V
+     - 0.214 V
      - 0.196 V
-     - 0.165 V
-     - 0.164 V
-     - 0.204 V
+     - 0.197 V
+     - 0.226 V
      - 0.223 V
+   * - Gain less the same read 15 ns earlier (``conversion.gain_settle_db``)
+     - -0.05 to +0.05 dB
+     - -0.008 dB
+     - -0.004 dB
+     - +0.005 dB
+     - +0.001 dB
+     - -0.027 dB
+   * - Gain at -6 dBm less the same read 15 ns earlier (``conversion.gain_large_settle_db``)
+     - -0.05 to +0.05 dB
+     - -0.018 dB
+     - +0.019 dB
+     - +0.035 dB
+     - -0.026 dB
+     - -0.039 dB
+   * - Model bench transistor gain less the same read 15 ns earlier (``model.transistor_settle_db``)
+     - -0.05 to +0.05 dB
+     - -0.008 dB
+     - -0.004 dB
+     - +0.004 dB
+     - +0.001 dB
+     - -0.027 dB
+   * - 25 MHz IF gain less the same record 15 ns earlier (``ifrun.gain_settle_db``)
+     - -0.05 to +0.05 dB
+     - +0.020 dB
+     -
+     -
+     -
+     -
+   * - Supply power less the same span 15 ns earlier (``power.supply_settle_pct``)
+     - -1 to +1 %
+     - +0.02 %
+     -
+     -
+     -
+     -
    * - RF power at -6 dBm into a matched load (``conversion.rf_level_large_dbm``)
      - -6.1 to -5.9 dBm
      - -6.01 dBm
@@ -328,11 +370,11 @@ ff_cold, 1.32 V, -40 C, from ``signoff sim signoff/hoasmix.toml hold_loop``).
      - 56.7 deg
    * - Hold loop phase margin, supply and temperature ends (``hold_loop.pm_deg``)
      - at least 50 deg
-     - 62.2 deg
-     - 64.8 deg
-     - 64.8 deg
-     - 58.9 deg
-     - 58.9 deg
+     - 17.3 deg
+     - 20.9 deg
+     - 20.9 deg
+     - 12.6 deg
+     - 12.6 deg
    * - Windows per LO period after start-up (``startup.windows_per_period``)
      - 0.99 to 1.01
      - 1.00
@@ -353,19 +395,18 @@ silent in transient, so the ``noise`` bench folds a ``.noise`` analysis of the o
 over the LO harmonics with the conduction shape of the window. The switches and the follower
 make almost all of the added noise.
 
-Compression misses at ff_cold by 0.07 dB and the model's gain there by 0.83 dB. The window
-is wider than the window row allows, the trim barely moves it, and its peak misses at the slow
-corners, where the amplitude loop runs out of tail current. The driver cascodes see 1.67 V at
-ff_cold while the amplitude loop settles after the LO starts. The hold pole is 41 to 65 MHz and
-the hold loop's margin falls to 12.6 degrees at the window conductance it really sees.
-``doc/design_notes.rst`` records the attempts, and ``signoff/pending`` lists every open row.
+The window is wider than the window row allows and the trim barely moves it. Its peak misses
+at ss_cold and ss_hot, where the amplitude loop runs out of tail current, and at ff_hot. The
+driver cascodes see 1.67 V at ff_cold while the amplitude loop settles after the LO starts.
+The hold pole is 41 to 62 MHz and the hold loop's margin is 12.6 to 20.9 degrees at the window
+conductance it sees. ``doc/design_notes.rst`` records the attempts, and
+``signoff/pending`` lists every open row.
 
 Curves
 ------
 
-The plots of gain, window, IF record and gates come from the run of commit bab9564 above
-(``make plots RUN=...``). The compression curve and the spectrum are the model's for the
-inverter-driver design of commit 9347f1a, because the model curves were not rerun.
+Every plot comes from the run of commit 19df4c1 above (``make model-curves`` and ``make plots``
+with ``RUN`` set to its ``build/signoff/hoasmix`` folder).
 
 .. image:: gain_corners.png
 
@@ -378,13 +419,13 @@ was simulated at code 3 only.
 
 .. image:: compression_tt.png
 
-Gain against input level at tt for the inverter-driver design. The curve is the model's
-(``make model-curves``), the two points are the transistors' from the ``conversion`` bench.
+Gain against input level at tt. The curve is the model's (``make model-curves`` on the
+``model`` bench's parameters of tt), the two points are the transistors' at -30 and -6 dBm
+from the ``conversion`` bench.
 
 .. image:: spectrum_tt.png
 
-IF spectrum of the model at tt for -30 dBm at 24.100 GHz against an 8.025 GHz LO, for the
-inverter-driver design.
+IF spectrum of the model at tt for -30 dBm at 24.100 GHz against an 8.025 GHz LO.
 
 .. image:: ifrun_tt.png
 
@@ -414,11 +455,11 @@ to ``model.params`` in its run folder. To run the model on a parameter file:
    python3 model/run_model.py gain PARAMS --h-mag H --h-deg DEG
    make model-curves RUN=build/signoff/hoasmix CORNER=tt
 
-The model bench compares the model with a whole-IP transient of the transistors at the same
-corner, both at -30 dBm in two RF phases, 30 ns long, from the last 8 LO periods. The
-transistor IF of a third run without RF is subtracted from each phase (it is under 0.3 uV at
-every corner). The figures come from ``signoff sim signoff/hoasmix.toml model --out
-build/signoff/sheet_m``.
+The model bench compares the model with one whole-IP transient of the transistors at the
+same corner and -30 dBm: the RF at phase 0 until the loops settle at 90 ns, then at phase 90
+for 40 ns and then off for 40 ns. Each segment is read over its last 8 LO periods, and the
+IF of the segment without RF (under 2 uV at every corner) is subtracted from each
+phase. The figures come from the run of commit 19df4c1 above.
 
 .. list-table::
    :header-rows: 1
@@ -430,42 +471,42 @@ build/signoff/sheet_m``.
      - Hold level
      - Its change over the last 5 ns
    * - tt
-     - -4.75 dB
-     - -4.43 dB
-     - +0.33 dB
-     - 0.043 V
-     - -0.76 mV
+     - -2.06 dB
+     - -1.85 dB
+     - +0.21 dB
+     - 0.214 V
+     - -0.002 mV
    * - ss_cold
-     - -11.11 dB
-     - -10.89 dB
-     - +0.23 dB
-     - 0.132 V
-     - +0.39 mV
+     - -3.48 dB
+     - -3.23 dB
+     - +0.24 dB
+     - 0.197 V
+     - +0.005 mV
    * - ss_hot
-     - -14.89 dB
-     - -15.08 dB
-     - -0.19 dB
-     - 0.157 V
-     - +2.13 mV
+     - -5.53 dB
+     - -5.37 dB
+     - +0.16 dB
+     - 0.199 V
+     - +0.019 mV
    * - ff_cold
-     - -7.89 dB
-     - -7.59 dB
-     - +0.29 dB
-     - 0.035 V
-     - -0.15 mV
+     - -1.69 dB
+     - -1.65 dB
+     - +0.04 dB
+     - 0.226 V
+     - +0.000 mV
    * - ff_hot
-     - -6.18 dB
-     - -5.68 dB
-     - +0.50 dB
-     - 0.021 V
-     - -0.80 mV
+     - -4.26 dB
+     - -4.38 dB
+     - -0.12 dB
+     - 0.223 V
+     - -0.003 mV
 
-``make model-curves RUN=build/signoff/sheet_m`` ran the model of tt for the 25 MHz IF and
-the compression curve. The coherent FFT of the model's IF gives -4.97 dB, against -5.12 dB
-from the transistors' ``ifrun`` bench, and its largest spur is 50.6 dB below the IF. The
-compression run failed: the model's gain rises by 1.1 dB from -40 to +6 dBm and never falls,
-so the fit gives no input 1 dB compression point and the target ends with an error. The
-transistors give +0.11 dB at -6 dBm and -0.90 dB at 0 dBm. The model takes its hold term
-without RF, so it does not scale the hold charge with the RF level as the transistors do
-(W2 in ``doc/design_review.rst``). Use the model for the small-signal gain and the IF
-response, not for compression. Its follower is linear and its spectrum shows no harmonics.
+``make model-curves RUN=build/signoff/hoasmix`` on that run ran the model of tt for the
+25 MHz IF and the compression curve. The coherent FFT of the model's IF gives -2.08 dB,
+against -2.31 dB from the transistors' ``ifrun`` bench, and its largest spur is 68.7 dB below
+the IF. The model's gain falls by 0.21 dB at -6 dBm and by 0.81 dB at 0 dBm, against 0.19 and
+0.95 dB for the transistors (``conversion`` and ``compress0``). A cubic fit to its curve puts
+the input 1 dB compression point at +3.0 dBm (rms residual 0.18 dB), above the levels at which
+the transistors were run. The model takes its hold term without RF (W2 in
+``doc/design_review.rst``) and its follower is linear, so use it for the small-signal gain and
+the IF response, and the transistor rows for compression.

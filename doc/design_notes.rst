@@ -408,7 +408,13 @@ IP with the extracted core (not kept in the project) set the segments.
 * ``zero_if.py`` checks that the reference steps by the stated phase between reads, so a
   read that falls outside its segment fails.
 
-The conversion bench now runs 130 ns at -30 dBm and 240 ns at -6 dBm, about 45 CPU minutes
+A 2 ps step would halve these runs, but it reads the gain low: -2.11, -1.75 and -5.66 dB at
+tt, ff_cold and ss_hot against -2.06, -1.69 and -5.53 dB with 1 ps. At ss_hot a 0.5 ps step
+gives -5.52 dB, 0.02 dB above the 1 ps figure, so the benches keep 1 ps (``signoff sim
+signoff/hoasmix.toml conversion`` on a copy of the deck with the step changed, -30 dBm run
+alone).
+
+The conversion bench now runs 130 ns at -30 dBm and 240 ns at -6 dBm, about 50 CPU minutes
 per corner, ``ifrun`` reads 68 to 108 ns and ``power`` 78 to 80 ns. Settled, the gain is
 -2.06, -3.48, -5.53, -1.69 and -4.26 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (spread
 3.84 dB), compression is -0.73 to -0.18 dB and the model is within -0.12 to +0.24 dB of the

@@ -32,36 +32,42 @@ their extraction; the coils are lumped models in the top level.
 
 ## Results
 
-The figures below come from one clean-clone `bash .ci/run` of commit bab9564 (the whole
+The figures below come from one clean-clone `bash .ci/run` of commit 19df4c1 (the whole
 `signoff run signoff/hoasmix.toml`, trim code 3). The switch core and its drivers are the
 capacitance-only extraction of the drawn core and every other block is its schematic
-("extracted core"); the loop benches simulate their cell alone ("schematic"). The hold loop
-phase margins in the table are at window conductances of 100 and 500 uS. With 40 uS, the
-level the model bench measures, `signoff sim signoff/hoasmix.toml hold_loop` gives 12.6 degrees
-at ff_cold, 1.32 V, -40 C (see `signoff/pending`).
+("extracted core"); the loop benches simulate their cell alone ("schematic"). Every zero-IF
+figure is read from one transient per RF level once the loops have settled (phase 0 until
+90 ns, then a segment for each further RF phase), and its settling row compares it with the
+same read taken 15 ns earlier. The hold loop phase margins in the table are the worst at
+each corner's supply and temperature ends, all at a window conductance of 40 uS, near the 35
+to 61 uS that the model bench measures; at 100 and 500 uS the margin is 58.9 degrees or more.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, zero IF, -30 dBm | at least -12 dB | -2.15 dB | -3.45 dB | -5.48 dB | -4.19 dB | -4.33 dB | extracted core |
-| Gain at -6 dBm less small-signal gain | -1 to +1 dB | +0.05 dB | +0.25 dB | -0.38 dB | +1.07 dB | -0.64 dB | extracted core |
-| 25 MHz IF gain, coherent FFT | at least -12 dB | -2.94 dB |  |  |  |  | extracted core |
+| Conversion gain, zero IF, -30 dBm | at least -12 dB | -2.06 dB | -3.48 dB | -5.53 dB | -1.69 dB | -4.26 dB | extracted core |
+| Gain less the same read 15 ns earlier | -0.05 to +0.05 dB | -0.008 dB | -0.004 dB | +0.005 dB | +0.001 dB | -0.027 dB | extracted core |
+| Gain at -6 dBm less small-signal gain | -1 to +1 dB | -0.19 dB | -0.28 dB | -0.73 dB | -0.18 dB | -0.54 dB | extracted core |
+| 25 MHz IF gain, coherent FFT | at least -12 dB | -2.31 dB |  |  |  |  | extracted core |
 | Offset, 30 mismatch samples, 3 sigma | 20 mV | 7.8 mV |  |  |  |  | extracted core |
-| Supply power | at most 30 mW | 7.68 mW |  |  |  |  | extracted core |
+| Supply power | at most 30 mW | 6.49 mW |  |  |  |  | extracted core |
 | Follower phase margin into 2 pF | at least 50 deg | 69.7 deg | 71.5 deg | 75.1 deg | 62.0 deg | 65.2 deg | schematic |
 | Start-up of the IF common mode | at most 200 ns | 105 ns | 132 ns | 141 ns | 71 ns | 75 ns | extracted core |
-| Model gain less transistor gain | -1 to +1 dB | -0.28 dB | -0.59 dB | -0.62 dB | +1.83 dB | -0.06 dB | extracted core |
-| Window peak over the turn-on level | at least 160 mV | 175 mV | 128 mV | 100 mV | 227 mV | 175 mV | extracted core |
+| Model gain less transistor gain | -1 to +1 dB | +0.21 dB | +0.24 dB | +0.16 dB | +0.04 dB | -0.12 dB | extracted core |
+| Window peak over the turn-on level | at least 160 mV | 170 mV | 145 mV | 118 mV | 166 mV | 129 mV | extracted core |
 | Conduction window | 2 to 15 ps | 16.4 ps | 16.3 ps | 14.5 ps | 18.2 ps | 19.8 ps | extracted core |
-| Hold pole | at least 160 MHz | 51 MHz | 65 MHz | 48 MHz | 47 MHz | 41 MHz | extracted core |
+| Hold pole | at least 160 MHz | 51 MHz | 62 MHz | 45 MHz | 49 MHz | 41 MHz | extracted core |
+| Hold common mode | -0.05 to 0.30 V | 0.214 V | 0.196 V | 0.197 V | 0.226 V | 0.223 V | extracted core |
 | Largest thin-oxide device voltage, -6 dBm | at most 1.32 V | 1.271 V | 1.148 V | 1.081 V | 1.672 V | 1.470 V | extracted core |
-| Hold loop phase margin | at least 50 deg | 62.2 deg | 64.8 deg | 64.8 deg | 58.9 deg | 58.9 deg | schematic |
+| Hold loop phase margin | at least 50 deg | 17.3 deg | 20.9 deg | 20.9 deg | 12.6 deg | 12.6 deg | schematic |
 | Noise figure, estimate (stretch) | at most 20 dB | 34.1 dB |  |  |  |  | extracted core |
 
-The gain spread over the corners is 3.33 dB against 4 dB. Compression misses at ff_cold by
-0.07 dB, the model's gain at ff_cold by 0.83 dB, and the driver cascodes see 1.67 V while the
-amplitude loop settles after the LO starts at ff_cold. Every open row is in `signoff/pending`
-with its figure, and `doc/design_notes.rst` records the attempts. `doc/datasheet.rst` is the
-user guide, with the pins, the coils you must draw and every row at each corner.
+The gain spread over the corners is 3.84 dB against 4 dB, with the highest gain at ff_cold
+(1.32 V, -40 C). The window is wider than its row allows and the trim barely moves it, the
+window peak misses at ss_cold, ss_hot and ff_hot, the hold pole is 41 to 62 MHz, the hold loop
+has 12.6 to 20.9 degrees of margin at the window conductance it sees, and the driver cascodes
+see 1.67 V at ff_cold while the amplitude loop settles after the LO starts. Every open row is in `signoff/pending` with its figure, and `doc/design_notes.rst` records the attempts.
+`doc/datasheet.rst` is the user guide, with the pins, the coils you must draw and every row at
+each corner.
 
 The drawn core has its own configuration, `signoff/core.toml`. Its run ends in SIGNOFF PASS:
 no DRC error in the kit's KLayout deck, an LVS match (30 devices, 23 ports), and a DC track
@@ -91,12 +97,12 @@ bash .ci/run
 `make netlists`, the core layout with `make layout` and the model with `make model`, then
 runs `make check`, which is `python3 -m pytest -q tests` followed by `signoff run` on
 `signoff/hoasmix.toml` and `signoff/core.toml` side by side, and prints `signoff/pending`.
-A clean-clone run of commit bab9564 with an empty HOME took about 62 minutes on 8 cores, over
-the 30 minutes that CI aims at. Its `signoff run signoff/core.toml` ended SIGNOFF PASS. Its
-top-level run ended SIGNOFF FAIL because its pending list did not yet hold the rows that it
-found open, which `signoff/pending` now lists. Every zero-IF transient runs 30 ns, the start-up
-bench runs twice for 300 ns, and the extracted core with its drivers has about three times the
-devices of the earlier core.
+A clean-clone run of commit 19df4c1 with an empty HOME took about 146 minutes on 8 cores,
+far over the 30 minutes that CI aims at. Its `signoff run signoff/core.toml` ended SIGNOFF
+PASS and its top-level run SIGNOFF OPEN, with everything that failed on `signoff/pending`.
+The zero-IF benches use a 1 ps step, because a 2 ps step reads the gain 0.06 to 0.13 dB low
+(`doc/design_notes.rst`). Each runs 130 ns at -30 dBm and 240 ns at -6 or 0 dBm, because the
+loops settle only after about 75 ns at ff_cold, and the start-up bench runs twice for 300 ns.
 
 Other make targets, not run by CI: `make trim` picks the trim code at tt (target 12 ps) and
 writes `benches/trim.inc`, `make crossed` runs the shortest bench of each block at the

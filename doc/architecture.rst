@@ -50,8 +50,10 @@ A matched follower reads level1 less 10 uA across 12.9 um of rhigh (about 0.33 V
 one-stage amplifier with 0.75 pF on its output drives a 24 um pMOS that feeds the tail diode,
 so the tails carry 16 times its current. The trough follower reads a short trough about 0.1 V shallow,
 so the gate amplitude settles near 0.45 V where the drive allows it. At ss_hot the loop runs
-out of range and the gates swing about 0.3 V. This holds the gate peaks
-within the 1.32 V rating and gives the slow corners the current they need.
+out of range and the gates swing about 0.3 V. Settled at the five corners, this holds the
+gate peaks near the 1.32 V rating and gives the slow corners the current they need. At 1.32 V
+and -40 C with typical or slow transistors, and while the loop settles after the LO starts,
+the gates exceed it.
 
 Gate bias
 ---------

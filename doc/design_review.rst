@@ -386,7 +386,9 @@ otherwise.
      - high
      - The amplitude loop holds the deepest gate trough at level1 less about 0.33 V. Settled,
        the largest device voltage is 1.33 V at ff_cold, but the loop starts with the tails at
-       full current and the cascodes see 1.67 V before it settles. Open.
+       full current and the cascodes see 1.67 V before it settles; tt exceeds 1.32 V then
+       too. Settled at 1.32 V and -40 C with typical or slow transistors the gates exceed it.
+       Open.
      - Row ``device_stress`` at every corner.
    * - X9
      - The window trim barely moves the window with tuned drivers.

@@ -64,8 +64,10 @@ to 61 uS that the model bench measures; at 100 and 500 uS the margin is 58.9 deg
 The gain spread over the corners is 3.84 dB against 4 dB, with the highest gain at ff_cold
 (1.32 V, -40 C). The window is wider than its row allows and the trim barely moves it, the
 window peak misses at ss_cold, ss_hot and ff_hot, the hold pole is 41 to 62 MHz, the hold loop
-has 12.6 to 20.9 degrees of margin at the window conductance it sees, and the driver cascodes
-see 1.67 V at ff_cold while the amplitude loop settles after the LO starts. Every open row is in `signoff/pending` with its figure, and `doc/design_notes.rst` records the attempts.
+has 12.6 to 20.9 degrees of margin at the window conductance it sees, and the stress row, read
+9.4 to 10 ns after the LO starts, gives 1.67 V on a driver cascode at ff_cold; at tt too the
+devices exceed 1.32 V earlier in the start, while the amplitude loop settles. Every open row is
+in `signoff/pending` with its figure, and `doc/design_notes.rst` records the attempts.
 `doc/datasheet.rst` is the user guide, with the pins, the coils you must draw and every row at
 each corner.
 

@@ -396,15 +396,14 @@ silent in transient, so the ``noise`` bench folds a ``.noise`` analysis of the o
 over the LO harmonics with the conduction shape of the window. The switches and the follower
 make almost all of the added noise.
 
-The window is wider than the window row allows and the trim barely moves it. Its peak misses
-at ss_cold and ss_hot, where the amplitude loop runs out of tail current, and at ff_hot. The
+The window is wider than the window row allows and the trim barely moves it. Its peak misses at
+ss_cold and ss_hot, where the amplitude loop runs out of tail current, and at ff_hot. The
 stress row is read 9.4 to 10 ns after the LO starts, where the driver cascodes see 1.67 V at
 ff_cold; at tt too the cascodes and gates exceed 1.32 V earlier in the start, while the
-amplitude loop settles. Settled at 1.32 V and -40 C with typical or slow transistors, which
-the corners do not cover, the gates exceed 1.32 V.
-The hold pole is 41 to 62 MHz and the hold loop's margin is 12.6 to 20.9 degrees at the window
-conductance it sees. ``doc/design_notes.rst`` records the attempts, and
-``signoff/pending`` lists every open row.
+amplitude loop settles. Settled at 1.32 V and -40 C with typical or slow transistors, which the
+corners do not cover, the gates exceed 1.32 V. The hold pole is 41 to 62 MHz and the hold
+loop's margin is 12.6 to 20.9 degrees at the window conductance it sees.
+``doc/design_notes.rst`` records the attempts, and ``signoff/pending`` lists every open row.
 
 Curves
 ------

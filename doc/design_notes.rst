@@ -421,3 +421,13 @@ per corner, ``ifrun`` reads 68 to 108 ns and ``power`` 78 to 80 ns. Settled, the
 transistors (``signoff sim signoff/hoasmix.toml conversion`` and ``model`` at each corner).
 The window peak now misses at ff_hot too (129 mV), where the 30 ns runs read it before the
 amplitude loop had settled.
+
+Rows on a dead LO
+-----------------
+
+With the LO source at zero (``lo_emf = 0`` in a copy of ``benches/levels.inc``, ``signoff sim
+signoff/hoasmix.toml conversion --corner tt``, -30 dBm run only) the gain read -146.8 dB, its
+settling row -2.57 dB and the window peak 28 mV, all failing, but the hold common mode read
+0.189 V, inside its row, because the hold loop holds the level without any window.
+``zero_if.py`` now reads no common mode from a record whose gain is under -60 dB, so the row
+fails for want of its figure.

@@ -14,6 +14,9 @@ from waves import MeasureError, progress
 # largest error of the reference's phase step between two reads
 PHASE_TOLERANCE_DEG = 5.0
 
+# gain below which a record shows no conversion, so its common modes are not read
+NO_CONVERSION_DB = -60.0
+
 
 @dataclass
 class Settled:
@@ -277,7 +280,7 @@ def main(argv=None):
         figures["rf_level_dbm"] = level_dbm(vref_v, options.ref_load)
         if settle_db is not None:
             figures["gain_settle_db"] = settle_db
-        settled_first = ("small", settled)
+        settled_first = ("small", settled, gain_db)
 
     if options.large is not None:
         gain_large_db, settle_db, settled, vref_v = group_figures(
@@ -289,9 +292,14 @@ def main(argv=None):
             figures["gain_large_settle_db"] = settle_db
         if "gain_db" in figures:
             figures["gain_change_db"] = gain_large_db - figures["gain_db"]
-        settled_first = settled_first or ("large", settled)
+        settled_first = settled_first or ("large", settled, gain_large_db)
 
-    figures.update(common_modes(*settled_first))
+    # a dead LO still leaves the hold loop holding its level
+    label, settled, first_db = settled_first
+    if first_db < NO_CONVERSION_DB:
+        progress(f"{label} gain {first_db:.4g} dB: no conversion, common modes not read")
+    else:
+        figures.update(common_modes(label, settled))
     return figures
 
 

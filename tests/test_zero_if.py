@@ -60,6 +60,16 @@ def test_small_signal_gain_within_0p05_db_with_common_modes(tmp_path, wrdata, ti
     assert figures["rf_level_dbm"] == pytest.approx(10 * math.log10(0.05 ** 2 / 200 / 1e-3), abs=0.01)
 
 
+@pytest.mark.parametrize("gain_db, common_modes", [(-75.0, False), (-50.0, True)])
+def test_common_modes_need_conversion(tmp_path, wrdata, timebase, gain_db, common_modes):
+    amplitude = 0.05 * 10 ** (gain_db / 20)
+    write_phases(tmp_path, "p{phase}.txt", [0, 90], linear(amplitude, 0.5), 0.05, wrdata, timebase)
+    figures = zero_if.main([str(tmp_path), "--lo-period", str(LO_PERIOD), "--small", "p{phase}.txt"])
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=3)
+    assert ("hold_cm_v" in figures) is common_modes
+    assert ("if_cm_v" in figures) is common_modes
+
+
 def test_settled_if_is_signed_ifp_minus_ifm_from_last_periods(tmp_path, wrdata, timebase):
     write_phases(tmp_path, "p{phase}.txt", [0, 90], linear(0.02, 0.5), 0.05, wrdata, timebase)
     for phase, expected in ((0, 0.02 * math.cos(0.5)), (90, -0.02 * math.sin(0.5))):

@@ -18,6 +18,7 @@ alterparam supply_ramp = 20n
 
 * Start the hold capacitors discharged (their level at power-up), then charged to vdd.
 * The low case keeps the plain file names, which the window count reads.
+set gate_swing = 10
 foreach start 0 1
   alterparam hold_start = $start
   reset
@@ -34,6 +35,25 @@ foreach start 0 1
   let supply_90 = 0.9*supply_final
   meas tran supply_up when v(vdd)=$&supply_90 rise=1
   let settle_ns = (last_excursion - supply_up)*1e9
+
+  * smallest gate swing over the last 20 ns, so that a dead LO reads no start-up
+  meas tran swing_g1p pp v(xdut.g1p) from=280n to=300n
+  meas tran swing_g2p pp v(xdut.g2p) from=280n to=300n
+  meas tran swing_g1m pp v(xdut.g1m) from=280n to=300n
+  meas tran swing_g2m pp v(xdut.g2m) from=280n to=300n
+  let swing = swing_g1p
+  if swing_g2p < swing
+    let swing = swing_g2p
+  end
+  if swing_g1m < swing
+    let swing = swing_g1m
+  end
+  if swing_g2m < swing
+    let swing = swing_g2m
+  end
+  if swing < $gate_swing
+    set gate_swing = $&swing
+  end
 
   * keep the gates for the window count at the end
   if $start = 0
@@ -57,11 +77,16 @@ foreach start 0 1
   echo "von = $&von" > von_{$case}.txt
 end
 
-* the slower of the two starts
-if $settle_low > $settle_high
-  echo "settle_ns = $settle_low"
+* the slower of the two starts, if the gates swing at all
+echo "gate_swing_v = $gate_swing"
+if $gate_swing < 0.1
+  echo "no start-up read: the gates swing $gate_swing V, under 0.1 V"
 else
-  echo "settle_ns = $settle_high"
+  if $settle_low > $settle_high
+    echo "settle_ns = $settle_low"
+  else
+    echo "settle_ns = $settle_high"
+  end
 end
 .endc
 

@@ -431,3 +431,8 @@ settling row -2.57 dB and the window peak 28 mV, all failing, but the hold commo
 0.189 V, inside its row, because the hold loop holds the level without any window.
 ``zero_if.py`` now reads no common mode from a record whose gain is under -60 dB, so the row
 fails for want of its figure.
+
+The start-up row has the same fault. With the LO at zero, the ``startup`` bench at tt read
+169.6 ns for the discharged start, inside 200 ns, because the IF common mode settles without
+the LO. The deck now prints ``settle_ns`` only when each gate swings at least 0.1 V over the
+last 20 ns of both starts.

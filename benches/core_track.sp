@@ -54,7 +54,8 @@ xholdm hm 0 cap_cmim w=14.1u l=14.1u m=1
 * gate buses settle, so the figure is taken near 80 ns.
 .ic v(hp)={vcm} v(hm)={vcm}
 
-.options method=gear
+* step from the truncation error, 5 ps at most
+.options method=gear trtol=2
 
 .control
 save v(hp) v(hm) v(rfp_source) v(rfm_source)
@@ -65,7 +66,7 @@ foreach phase 1 0
   foreach polarity 1 -1
     alterparam polarity = $polarity
     reset
-    tran 1p 80n
+    tran 1p 80n 0 5p
     let hold_difference = v(hp) - v(hm)
     let applied_difference = v(rfp_source) - v(rfm_source)
     meas tran hold_late avg hold_difference from=76n to=80n

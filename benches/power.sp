@@ -4,9 +4,12 @@
 .param rf_freq = {3*lo_freq}
 .include $ROOT/benches/setup.inc
 
+* step from the truncation error, 5 ps at most
+.options trtol=2
+
 .control
 save i(vsupply) v(supply_source)
-tran 1p 80n
+tran 1p 80n 0 5p
 
 * average over the last 16 LO periods, and over the same span 15 ns earlier
 let supply_power = -i(vsupply)*v(supply_source)

@@ -22,11 +22,11 @@ set gate_swing = 10
 foreach start 0 1
   alterparam hold_start = $start
   reset
-  tran 2p 300n
+  tran 2p 250n
 
   * final IF common mode over the last 20 ns
   let if_common = (v(ifp) + v(ifm))/2
-  meas tran final_level avg if_common from=280n to=300n
+  meas tran final_level avg if_common from=230n to=250n
   let settle_error = abs(if_common - final_level)
   meas tran last_excursion when settle_error=0.005 cross=last
 
@@ -37,10 +37,10 @@ foreach start 0 1
   let settle_ns = (last_excursion - supply_up)*1e9
 
   * smallest gate swing over the last 20 ns, so that a dead LO reads no start-up
-  meas tran swing_g1p pp v(xdut.g1p) from=280n to=300n
-  meas tran swing_g2p pp v(xdut.g2p) from=280n to=300n
-  meas tran swing_g1m pp v(xdut.g1m) from=280n to=300n
-  meas tran swing_g2m pp v(xdut.g2m) from=280n to=300n
+  meas tran swing_g1p pp v(xdut.g1p) from=230n to=250n
+  meas tran swing_g2p pp v(xdut.g2p) from=230n to=250n
+  meas tran swing_g1m pp v(xdut.g1m) from=230n to=250n
+  meas tran swing_g2m pp v(xdut.g2m) from=230n to=250n
   let swing = swing_g1p
   if swing_g2p < swing
     let swing = swing_g2p
@@ -69,7 +69,7 @@ foreach start 0 1
 
   * turn-on level at the settled hold common mode, as in the trim_window bench
   let hold_cm = (v(xdut.hp) + v(xdut.hm))/2
-  meas tran hold_level avg hold_cm from=299n to=300n
+  meas tran hold_level avg hold_cm from=249n to=250n
   alter vreplica_source dc = $&hold_level
   dc vreplica_gate 0.2 1.2 0.004
   let replica_current = -i(vreplica_drain)

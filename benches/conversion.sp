@@ -3,9 +3,6 @@
 .param lo_freq = 8.035g
 .param rf_freq = {3*lo_freq}
 .include $ROOT/benches/setup.inc
-
-* step from the truncation error, 5 ps at most
-.options trtol=2
 .include $ROOT/benches/replica.inc
 
 .control
@@ -20,7 +17,7 @@ alterparam rf_phase_step = 90
 alterparam rf_step_at = 90n
 alterparam rf_step_every = 40n
 reset
-tran 1p 130n 0 5p
+tran 1p 130n
 wrdata conv_ss.txt v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm)
 
 * keep the gates of the last segment for the window
@@ -53,7 +50,7 @@ alterparam rf_phase_step = 45
 alterparam rf_step_every = 50n
 alterparam rf_step_ramp = 10n
 reset
-tran 1p 240n 0 5p
+tran 1p 240n
 wrdata conv_ls.txt v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm)
 .endc
 

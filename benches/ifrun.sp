@@ -4,14 +4,11 @@
 .param rf_freq = 24.1g
 .include $ROOT/benches/setup.inc
 
-* step from the truncation error, 5 ps at most
-.options trtol=2
-
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifm) v(refp) v(refm)
-tran 1p 108n 0 5p
+tran 1p 108n
 wrdata ifrun.txt v(ifp) v(ifm) v(refp) v(refm)
 .endc
 

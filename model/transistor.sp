@@ -5,9 +5,6 @@
 .param rf_freq = {3*lo_freq}
 .include $ROOT/benches/setup.inc
 
-* step from the truncation error, 5 ps at most
-.options trtol=2
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -19,7 +16,7 @@ alterparam rf_step_at = $STEP_AT
 alterparam rf_step_every = $STEP_EVERY
 alterparam rf_off_at = $OFF_AT
 reset
-tran 1p $STOP 0 5p
+tran 1p $STOP
 wrdata transistor.txt v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm) v(xdut.g2p) v(xdut.g2m)
 .endc
 .end

@@ -410,7 +410,7 @@ IP with the extracted core (not kept in the project) set the segments.
 
 A 2 ps step would halve these runs, but it reads the gain low: -2.11, -1.75 and -5.66 dB at
 tt, ff_cold and ss_hot against -2.06, -1.69 and -5.53 dB with 1 ps. At ss_hot a 0.5 ps step
-gives -5.52 dB, 0.02 dB above the 1 ps figure, so the benches keep 1 ps (``signoff sim
+gives -5.52 dB, 0.02 dB above the 1 ps figure, so the benches kept 1 ps (``signoff sim
 signoff/hoasmix.toml conversion`` on a copy of the deck with the step changed, -30 dBm run
 alone).
 
@@ -436,3 +436,77 @@ The start-up row has the same fault. With the LO at zero, the ``startup`` bench 
 169.6 ns for the discharged start, inside 200 ns, because the IF common mode settles without
 the LO. The deck now prints ``settle_ns`` only when each gate swings at least 0.1 V over the
 last 20 ns of both starts.
+
+CI over its time limit
+----------------------
+
+The CI run of the settled benches took 146 minutes here and did not finish within the
+7200 s that CI allows at landing. The whole-IP transients spend nearly all their time in
+device evaluation: 223 PSP transistors and 31 poly resistors, about 2.5 ms a Newton
+iteration, at 1000 time points a ns with the step held at 1 ps.
+
+A step that follows the truncation error was tried on every long record. On the -30 dBm
+part of the conversion bench (130 ns, ``signoff sim signoff/hoasmix.toml conversion`` on a
+copy of the deck; the 1 ps figures come from the clean-clone run of commit 19df4c1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss_hot
+     - ff_cold
+     - Window peak, ff_cold
+     - Points per ns
+   * - 0.5 ps
+     - not run
+     - -5.52 dB
+     - -1.676 dB
+     - 171.8 mV
+     - 2000
+   * - 1 ps
+     - -2.057 dB
+     - -5.532 dB
+     - -1.692 dB
+     - 166.4 mV
+     - 1000
+   * - at most 5 ps, ``trtol=1``
+     - not run
+     - not run
+     - -1.622 dB
+     - 166.6 mV
+     - about 660
+   * - at most 5 ps, ``trtol=2``
+     - -2.087 dB
+     - -5.526 dB
+     - -1.593 dB
+     - 178.2 mV
+     - about 500
+   * - at most 5 ps, ``trtol=7``
+     - -2.209 dB
+     - -6.061 dB
+     - not run
+     - not run
+     - about 280
+   * - 2 ps
+     - -2.113 dB
+     - -5.664 dB
+     - -1.75 dB
+     - not run
+     - 500
+
+In the clean-clone run of commit 6c8509f, with ``trtol=2`` and at most 5 ps on every RF
+bench, the -6 dBm RF level into the matched load read -6.088 dBm against -6.011 dBm at 1 ps,
+and the 25 MHz IF gain -2.22 dB against -2.31 dB. That step does not follow the 24 GHz
+sinusoid closely enough, so the zero-IF, 0 dBm, 25 MHz IF and model benches keep 1 ps. The
+offset bench (no RF), the power bench and the core tracking bench use the truncation-error
+step: 7.77 mV against 7.75 mV, 6.467 mW against 6.492 mW, and track gains equal to the
+fourth digit, with the core tracking runs 2.4 times faster. The start-up record ends at 250
+ns instead of 300 ns; its final level is read from 230 to 250 ns, after the 200 ns limit.
+
+The clean-clone run of commit 12c972b, with these steps, started the ``lo_window`` runs late
+and under a full load. At tt, ss_cold, ss_hot and ff_cold, ngspice had not finished after
+the 30 minutes that signoff allows a run by default (trim codes 0 to 2 and the low-LO case
+written, code 3 missing), so the window rows had no value and the spec check ended in ERROR. In
+the run of 19df4c1 the same bench took at most 24 minutes. ``lo_window`` now has a 60-minute
+budget. No whole CI run has been made with it.

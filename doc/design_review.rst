@@ -78,7 +78,7 @@ otherwise.
    * - R8
      - A 1000 ns start-up limit needs the longest run in CI.
      - medium
-     - 200 ns limit and a 300 ns run.
+     - 200 ns limit and a 250 ns run.
      - Row ``startup`` at every corner. CI time is recorded in the README.
    * - R9
      - The window-start sample was called in phase.

@@ -100,11 +100,15 @@ bash .ci/run
 runs `make check`, which is `python3 -m pytest -q tests` followed by `signoff run` on
 `signoff/hoasmix.toml` and `signoff/core.toml` side by side, and prints `signoff/pending`.
 A clean-clone run of commit 19df4c1 with an empty HOME took about 146 minutes on 8 cores,
-far over the 30 minutes that CI aims at. Its `signoff run signoff/core.toml` ended SIGNOFF
+over the 7200 s that CI allows. Its `signoff run signoff/core.toml` ended SIGNOFF
 PASS and its top-level run SIGNOFF OPEN, with everything that failed on `signoff/pending`.
-The zero-IF benches use a 1 ps step, because a 2 ps step reads the gain 0.06 to 0.13 dB low
-(`doc/design_notes.rst`). Each runs 130 ns at -30 dBm and 240 ns at -6 or 0 dBm, because the
-loops settle only after about 75 ns at ff_cold, and the start-up bench runs twice for 300 ns.
+The benches with the RF running use a 1 ps step: a 2 ps step reads the gain 0.06 to 0.13 dB
+low, and a step that follows the truncation error (`trtol=2`, at most 5 ps) read the RF level
+and the gain up to 0.1 dB off (`doc/design_notes.rst`). Each zero-IF bench runs 130 ns at
+-30 dBm and 240 ns at -6 or 0 dBm, because the loops settle only after about 75 ns at
+ff_cold. Since that run, the offset, power and core tracking benches take their step from
+the truncation error and the start-up bench runs twice for 250 ns instead of 300 ns; the
+figures above are those of the 19df4c1 run.
 
 Other make targets, not run by CI: `make trim` picks the trim code at tt (target 12 ps) and
 writes `benches/trim.inc`, `make crossed` runs the shortest bench of each block at the

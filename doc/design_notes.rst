@@ -499,10 +499,11 @@ In the clean-clone run of commit 6c8509f, with ``trtol=2`` and at most 5 ps on e
 bench, the -6 dBm RF level into the matched load read -6.088 dBm against -6.011 dBm at 1 ps,
 and the 25 MHz IF gain -2.22 dB against -2.31 dB. That step does not follow the 24 GHz
 sinusoid closely enough, so the zero-IF, 0 dBm, 25 MHz IF and model benches keep 1 ps. The
-offset bench (no RF), the power bench and the core tracking bench use the truncation-error
-step: 7.77 mV against 7.75 mV, 6.467 mW against 6.492 mW, and track gains equal to the
-fourth digit, with the core tracking runs 2.4 times faster. The start-up record ends at 250
-ns instead of 300 ns; its final level is read from 230 to 250 ns, after the 200 ns limit.
+offset bench (no RF), the power bench (RF at -30 dBm, supply current only) and the core
+tracking bench use the truncation-error step: 7.77 mV against 7.75 mV, 6.467 mW against
+6.492 mW, and track gains equal to the fourth digit, with the core tracking runs 2.4 times
+faster. The start-up record ends at 250 ns instead of 300 ns; its final level is read from
+230 to 250 ns, after the 200 ns limit.
 
 The clean-clone run of commit 12c972b, with these steps, started the ``lo_window`` runs late
 and under a full load. At tt, ss_cold, ss_hot and ff_cold, ngspice had not finished after

@@ -102,7 +102,7 @@ runs `make check`, which is `python3 -m pytest -q tests` followed by `signoff ru
 A clean-clone run of commit 19df4c1 with an empty HOME took about 146 minutes on 8 cores,
 over the 7200 s that CI allows. Its `signoff run signoff/core.toml` ended SIGNOFF
 PASS and its top-level run SIGNOFF OPEN, with everything that failed on `signoff/pending`.
-The benches with the RF running use a 1 ps step: a 2 ps step reads the gain 0.06 to 0.13 dB
+The benches that read the conversion gain use a 1 ps step: a 2 ps step reads the gain 0.06 to 0.13 dB
 low, and a step that follows the truncation error (`trtol=2`, at most 5 ps) read the RF level
 and the gain up to 0.1 dB off (`doc/design_notes.rst`). Each zero-IF bench runs 130 ns at
 -30 dBm and 240 ns at -6 or 0 dBm, because the loops settle only after about 75 ns at

@@ -5,6 +5,9 @@
 .include $ROOT/benches/setup.inc
 .include $ROOT/benches/replica.inc
 
+* trapezoidal rule at a 2 ps step
+.options method=trap
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -17,7 +20,7 @@ alterparam rf_phase_step = 90
 alterparam rf_step_at = 90n
 alterparam rf_step_every = 40n
 reset
-tran 1p 130n
+tran 2p 130n
 wrdata conv_ss.txt v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm)
 
 * keep the gates of the last segment for the window
@@ -50,7 +53,7 @@ alterparam rf_phase_step = 45
 alterparam rf_step_every = 50n
 alterparam rf_step_ramp = 10n
 reset
-tran 1p 240n
+tran 2p 240n
 wrdata conv_ls.txt v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm)
 .endc
 

@@ -4,11 +4,14 @@
 .param rf_freq = 24.1g
 .include $ROOT/benches/setup.inc
 
+* trapezoidal rule at a 2 ps step
+.options method=trap
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifm) v(refp) v(refm)
-tran 1p 108n
+tran 2p 108n
 wrdata ifrun.txt v(ifp) v(ifm) v(refp) v(refm)
 .endc
 

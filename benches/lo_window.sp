@@ -5,6 +5,9 @@
 .include $ROOT/benches/setup.inc
 .include $ROOT/benches/replica.inc
 
+* trapezoidal rule at a 2 ps step
+.options method=trap
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -37,7 +40,7 @@ foreach code 4 0 1 2 3
     alterparam trim0_level = 1
   end
   reset
-  tran 1p 30n
+  tran 2p 30n
   wrdata window_{$case}.txt v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m) v(vdd)
 
   * turn-on level at the settled hold common mode, as in the conversion bench

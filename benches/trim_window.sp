@@ -5,13 +5,16 @@
 .include $ROOT/benches/setup.inc
 .include $ROOT/benches/replica.inc
 
+* trapezoidal rule at a 2 ps step
+.options method=trap
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.hp) v(xdut.hm) v(vdd) v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m)
 alterparam rf_emf = 0
 reset
-tran 1p 30n
+tran 2p 30n
 wrdata window_trim.txt v(xdut.g1p) v(xdut.g2p) v(xdut.g1m) v(xdut.g2m) v(vdd)
 
 * turn-on level at the settled hold common mode, as in the lo_window bench

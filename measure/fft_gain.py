@@ -41,7 +41,7 @@ def coherent_gain(record, start, length, if_freq, rf_freq, points=2**16,
     if points < 2 * rf_bin + 2:
         raise MeasureError(f"{points} points cannot resolve the RF bin {rf_bin}")
 
-    # Refuse records too coarse for the RF, since linear interpolation would then hide the reference.
+    # Refuse records too coarse for the RF.
     stop = start + length
     waves.check_window(time, start, stop)
     samples = np.count_nonzero((time >= start) & (time <= stop))
@@ -50,11 +50,11 @@ def coherent_gain(record, start, length, if_freq, rf_freq, points=2**16,
     progress(f"window {start * 1e9:.6g} to {stop * 1e9:.6g} ns, {samples} samples, "
              f"largest step {waves.largest_step(time, start, stop) * 1e12:.4g} ps")
 
-    # take spectra
+    # IF from the spectrum; the reference, a pure sine, fitted on the time points themselves,
+    # since interpolating between points 1 to 2 ps apart loses some of a 24 GHz amplitude
     if_spectrum = spectrum(time, if_values, start, length, points)
-    ref_spectrum = spectrum(time, ref_values, start, length, points)
     if_amp = float(if_spectrum[if_bin])
-    ref_amp = float(ref_spectrum[rf_bin])
+    ref_amp = waves.fit_sine(time, ref_values, start, stop, rf_freq)[0]
     if if_amp <= 0 or ref_amp <= 0:
         raise MeasureError("IF or reference amplitude is zero")
 

@@ -75,6 +75,17 @@ def on_intervals(time, values, level, start, stop):
     return intervals
 
 
+def lower_peak(time, first, second, start, stop):
+    # top of min(G1, G2), also where the two gates cross between time points
+    span_time, first_span = waves.clip(time, first, start, stop)
+    second_span = waves.clip(time, second, start, stop)[1]
+    difference = first_span - second_span
+    index = np.nonzero(difference[:-1] * difference[1:] < 0)[0]
+    fraction = difference[index] / (difference[index] - difference[index + 1])
+    at_crossings = first_span[index] + fraction * (first_span[index + 1] - first_span[index])
+    return float(np.max(np.concatenate((np.minimum(first_span, second_span), at_crossings))))
+
+
 def levels(time, values, start, stop):
     # low and high level of a gate over the span; AC-coupled gates do not reach the rails
     span = waves.clip(time, values, start, stop)[1]
@@ -115,7 +126,7 @@ def pair_window(record, g1, g2, von, lo_period, periods, with_edges=True):
     falls = crossings(time, second, mid_level(time, second, start, stop), False)
     opens = rises[(rises >= start) & (rises < stop - lo_period)]
     if opens.size == 0:
-        return stuck_window(record, g1, lower, von, start, stop, periods)
+        return stuck_window(record, g1, first, second, von, start, stop, periods)
     mains, seconds, delays, peaks = [], [], [], []
     for opening in opens:
         period_start = opening - lo_period / 4
@@ -125,7 +136,7 @@ def pair_window(record, g1, g2, von, lo_period, periods, with_edges=True):
         main = max(lengths) if lengths else 0.0
         mains.append(main)
         seconds.append(sum(lengths) - main)
-        peaks.append(float(np.max(waves.clip(time, lower, period_start, period_stop)[1])) - von)
+        peaks.append(lower_peak(time, first, second, period_start, period_stop) - von)
         try:
             delays.append(next_after(falls, opening - lo_period / 2, lo_period) - opening)
         except MeasureError:
@@ -141,12 +152,12 @@ def pair_window(record, g1, g2, von, lo_period, periods, with_edges=True):
     return Window(float(np.mean(mains)), float(np.max(seconds)), t50, edge, float(np.min(peaks)))
 
 
-def stuck_window(record, g1, lower, von, start, stop, periods):
+def stuck_window(record, g1, first, second, von, start, stop, periods):
     # A G1 that does not switch leaves no edge to time, so the window is the on-time per period.
     time = record["time"]
-    intervals = on_intervals(time, lower, von, start, stop)
+    intervals = on_intervals(time, np.minimum(first, second), von, start, stop)
     on_time = sum(end - begin for begin, end in intervals) / periods
-    peak = float(np.max(waves.clip(time, lower, start, stop)[1])) - von
+    peak = lower_peak(time, first, second, start, stop) - von
     progress(f"{record.path.name}: {g1} does not switch, window taken as the on-time per LO period")
     return Window(on_time, 0.0, math.nan, math.nan, peak)
 

@@ -4,6 +4,8 @@
 .param lo_freq = 8.035g
 .param rf_freq = {3*lo_freq}
 .include $ROOT/benches/setup.inc
+* trapezoidal rule at a 2 ps step
+.options method=trap
 
 .control
 set wr_singlescale
@@ -16,7 +18,7 @@ alterparam rf_step_at = $STEP_AT
 alterparam rf_step_every = $STEP_EVERY
 alterparam rf_off_at = $OFF_AT
 reset
-tran 1p $STOP
+tran 2p $STOP
 wrdata transistor.txt v(ifp) v(ifm) v(refp) v(refm) v(xdut.hp) v(xdut.hm) v(xdut.g2p) v(xdut.g2m)
 .endc
 .end

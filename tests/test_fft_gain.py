@@ -48,6 +48,13 @@ def test_gain_and_if_amplitude_are_exact(record):
     assert figures["spur_dbc"] == pytest.approx(20 * math.log10(0.5e-3 / IF_AMP), abs=0.02)
 
 
+def test_reference_exact_at_the_bench_time_step(tmp_path, wrdata, timebase):
+    # The RF benches run 'tran 2p'; interpolating between such points would lose some RF.
+    coarse = read_wrdata(if_record(tmp_path, wrdata, timebase, 0.5e-3, 0.2e-3, count=20500))
+    figures = fft_gain.coherent_gain(coarse, START, LENGTH, IF, RF)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(IF_AMP / REF_AMP), abs=0.003)
+
+
 @pytest.mark.parametrize("harmonic, lo_spur", [(0.5e-3, 0.2e-3), (0.2e-3, 0.5e-3)],
                          ids=["harmonic_larger", "lo_spur_larger"])
 def test_spur_is_largest_other_bin_in_either_order(tmp_path, wrdata, timebase, harmonic, lo_spur):

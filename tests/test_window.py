@@ -133,11 +133,21 @@ def test_interval_ends_on_interpolated_crossing():
 
 
 def test_window_within_0p2_ps_at_bench_time_step(tmp_path, wrdata, timebase):
-    # The lo_window bench runs 'tran 1p', so steps of most of a picosecond are normal.
-    time = timeline(timebase, count=1100)
+    # The window benches run 'tran 2p', so steps of about 2 ps are normal.
+    time = timeline(timebase, count=375)
     write_case(tmp_path, "conv", time, gate_columns(time, 14e-12), wrdata)
     figures = measure(tmp_path, "--single", "conv")
     assert figures["window_ps"] == pytest.approx(expected_window(14e-12) * 1e12, abs=0.2)
+
+
+def test_gate_peak_taken_where_the_gates_cross_between_time_points(tmp_path, wrdata, timebase):
+    # Slow edges leave min(G1, G2) a sharp top, which 2 ps time points straddle.
+    edge, delay = 40e-12, 10e-12
+    time = timeline(timebase, count=375)
+    write_case(tmp_path, "conv", time, gate_columns(time, delay, edge=edge), wrdata)
+    figures = measure(tmp_path, "--single", "conv")
+    top = (0.5 + delay / (2 * edge)) * VDD
+    assert figures["gate_peak_mv"] == pytest.approx((top - VON) * 1e3, abs=0.5)
 
 
 @pytest.mark.parametrize("plus_delay, minus_delay, skew", [(14e-12, 16e-12, -2.0), (16e-12, 14e-12, 2.0)])

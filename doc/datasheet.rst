@@ -132,7 +132,7 @@ symmetrically, because the window is a phase difference between the two tanks.
 Performance
 -----------
 
-Every figure below comes from one clean-clone ``bash .ci/run`` of commit 19df4c1, which runs
+Every figure below comes from one clean-clone ``bash .ci/run`` of commit 70c932b, which runs
 ``signoff run signoff/hoasmix.toml`` whole at the trim code of ``benches/trim.inc``. The
 switch core and its drivers are the capacitance-only extraction of the drawn ``mixer_core``,
 the coils are the lumped models of the top level and every other block is its schematic. The
@@ -140,11 +140,11 @@ loop benches simulate their cell alone. The corners are tt (1.20 V, 27 C), ss_co
 -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C).
 
 The zero-IF figures are read once the loops have settled. Each RF level runs as one transient
-with a 1 ps step: the RF stays at phase 0 until 90 ns, and each further phase has a segment of
+with the trapezoidal rule at a 2 ps step: the RF stays at phase 0 until 90 ns, and each further phase has a segment of
 its own, 40 ns at -30 dBm and 50 ns at -6 and 0 dBm. Each figure is the mean over the last 8
 LO periods of its segments. The settling rows compare it with the same read 15 ns earlier,
 and they hold the 25 MHz IF record (68 to 108 ns) and the supply power (78 to 80 ns) in the
-same way. The gain spread over the corners is 3.84 dB against 4 dB, and the gain is
+same way. The gain spread over the corners is 3.83 dB against 4 dB, and the gain is
 highest at ff_cold (1.32 V, -40 C).
 
 .. list-table::
@@ -161,19 +161,19 @@ highest at ff_cold (1.32 V, -40 C).
      - at least -12 dB
      - -2.06 dB
      - -3.48 dB
-     - -5.53 dB
+     - -5.52 dB
      - -1.69 dB
      - -4.26 dB
    * - Gain at -6 dBm less small-signal gain (``conversion.gain_change_db``)
      - -1 to +1 dB
      - -0.19 dB
-     - -0.28 dB
+     - -0.26 dB
      - -0.73 dB
      - -0.18 dB
      - -0.54 dB
    * - 25 MHz IF gain, coherent FFT (``ifrun.gain_db``)
      - at least -12 dB
-     - -2.31 dB
+     - -2.33 dB
      -
      -
      -
@@ -187,7 +187,7 @@ highest at ff_cold (1.32 V, -40 C).
      -
    * - Supply power (``power.supply_mw``)
      - at most 30 mW
-     - 6.49 mW
+     - 6.47 mW
      -
      -
      -
@@ -209,15 +209,15 @@ highest at ff_cold (1.32 V, -40 C).
    * - Start-up of the IF common mode (``startup.settle_ns``)
      - at most 200 ns
      - 105.4 ns
-     - 131.7 ns
-     - 140.6 ns
+     - 131.5 ns
+     - 139.9 ns
      - 71.0 ns
      - 75.2 ns
    * - Model gain less transistor gain (``model.gain_error_db``)
      - -1 to +1 dB
      - +0.21 dB
-     - +0.24 dB
-     - +0.16 dB
+     - +0.25 dB
+     - +0.15 dB
      - +0.04 dB
      - -0.12 dB
    * - Noise figure, single sideband, estimate (``noise.nf_ssb_db``, stretch)
@@ -253,9 +253,9 @@ at 100 and 500 uS it is 58.9 degrees or more.
      - 2 to 15 ps
      - 16.40 ps
      - 16.30 ps
-     - 14.50 ps
-     - 18.22 ps
-     - 19.76 ps
+     - 14.49 ps
+     - 18.23 ps
+     - 19.77 ps
    * - Window at typical with the chosen code (``trim_window.window_ps``)
      - 11 to 14 ps
      - 16.40 ps
@@ -279,11 +279,11 @@ at 100 and 500 uS it is 58.9 degrees or more.
      - 0.00 ps
    * - Window peak over the turn-on level (``conversion.gate_peak_mv``)
      - at least 160 mV
-     - 170 mV
-     - 145 mV
-     - 118 mV
-     - 166 mV
-     - 129 mV
+     - 179 mV
+     - 152 mV
+     - 124 mV
+     - 178 mV
+     - 137 mV
    * - Hold pole (``model.hold_pole_mhz``)
      - at least 160 MHz
      - 50.8 MHz
@@ -315,7 +315,7 @@ at 100 and 500 uS it is 58.9 degrees or more.
      - 0.223 V
    * - Gain less the same read 15 ns earlier (``conversion.gain_settle_db``)
      - -0.05 to +0.05 dB
-     - -0.008 dB
+     - -0.009 dB
      - -0.004 dB
      - +0.005 dB
      - +0.001 dB
@@ -323,13 +323,13 @@ at 100 and 500 uS it is 58.9 degrees or more.
    * - Gain at -6 dBm less the same read 15 ns earlier (``conversion.gain_large_settle_db``)
      - -0.05 to +0.05 dB
      - -0.018 dB
-     - +0.019 dB
-     - +0.035 dB
+     - +0.018 dB
+     - +0.037 dB
      - -0.026 dB
      - -0.039 dB
    * - Model bench transistor gain less the same read 15 ns earlier (``model.transistor_settle_db``)
      - -0.05 to +0.05 dB
-     - -0.008 dB
+     - -0.009 dB
      - -0.004 dB
      - +0.004 dB
      - +0.001 dB
@@ -343,18 +343,18 @@ at 100 and 500 uS it is 58.9 degrees or more.
      -
    * - Supply power less the same span 15 ns earlier (``power.supply_settle_pct``)
      - -1 to +1 %
-     - +0.02 %
+     - +0.03 %
      -
      -
      -
      -
    * - RF power at -6 dBm into a matched load (``conversion.rf_level_large_dbm``)
      - -6.1 to -5.9 dBm
-     - -6.01 dBm
-     - -6.01 dBm
-     - -6.01 dBm
-     - -6.01 dBm
-     - -6.01 dBm
+     - -5.99 dBm
+     - -5.99 dBm
+     - -5.99 dBm
+     - -5.99 dBm
+     - -5.99 dBm
    * - Follower DC slope (``follower_loop.slope_min``)
      - at least 0.9
      - 0.977
@@ -408,7 +408,7 @@ loop's margin is 12.6 to 20.9 degrees at the window conductance it sees.
 Curves
 ------
 
-Every plot comes from the run of commit 19df4c1 above (``make model-curves`` and ``make plots``
+Every plot comes from the run of commit 70c932b above (``make model-curves`` and ``make plots``
 with ``RUN`` set to its ``build/signoff/hoasmix`` folder).
 
 .. image:: gain_corners.png
@@ -462,7 +462,7 @@ The model bench compares the model with one whole-IP transient of the transistor
 same corner and -30 dBm: the RF at phase 0 until the loops settle at 90 ns, then at phase 90
 for 40 ns and then off for 40 ns. Each segment is read over its last 8 LO periods, and the
 IF of the segment without RF (under 2 uV at every corner) is subtracted from each
-phase. The figures come from the run of commit 19df4c1 above.
+phase. The figures come from the run of commit 70c932b above.
 
 .. list-table::
    :header-rows: 1
@@ -482,13 +482,13 @@ phase. The figures come from the run of commit 19df4c1 above.
    * - ss_cold
      - -3.48 dB
      - -3.23 dB
-     - +0.24 dB
+     - +0.25 dB
      - 0.197 V
-     - +0.005 mV
+     - +0.003 mV
    * - ss_hot
      - -5.53 dB
      - -5.37 dB
-     - +0.16 dB
+     - +0.15 dB
      - 0.199 V
      - +0.019 mV
    * - ff_cold
@@ -505,8 +505,8 @@ phase. The figures come from the run of commit 19df4c1 above.
      - -0.003 mV
 
 ``make model-curves RUN=build/signoff/hoasmix`` on that run ran the model of tt for the
-25 MHz IF and the compression curve. The coherent FFT of the model's IF gives -2.08 dB,
-against -2.31 dB from the transistors' ``ifrun`` bench, and its largest spur is 68.7 dB below
+25 MHz IF and the compression curve. The coherent FFT of the model's IF gives -2.09 dB,
+against -2.33 dB from the transistors' ``ifrun`` bench, and its largest spur is 68.7 dB below
 the IF. The model's gain falls by 0.21 dB at -6 dBm and by 0.81 dB at 0 dBm, against 0.19 and
 0.95 dB for the transistors (``conversion`` and ``compress0``). A cubic fit to its curve puts
 the input 1 dB compression point at +3.0 dBm (rms residual 0.18 dB), above the levels at which

@@ -412,7 +412,7 @@ A 2 ps step would halve these runs, but it reads the gain low: -2.11, -1.75 and 
 tt, ff_cold and ss_hot against -2.06, -1.69 and -5.53 dB with 1 ps. At ss_hot a 0.5 ps step
 gives -5.52 dB, 0.02 dB above the 1 ps figure, so the benches kept 1 ps (``signoff sim
 signoff/hoasmix.toml conversion`` on a copy of the deck with the step changed, -30 dBm run
-alone).
+alone). The trapezoidal rule later removed this error at 2 ps; see "CI over its time limit".
 
 The conversion bench now runs 130 ns at -30 dBm and 240 ns at -6 dBm, about 50 CPU minutes
 per corner, ``ifrun`` reads 68 to 108 ns and ``power`` 78 to 80 ns. Settled, the gain is
@@ -510,4 +510,59 @@ and under a full load. At tt, ss_cold, ss_hot and ff_cold, ngspice had not finis
 the 30 minutes that signoff allows a run by default (trim codes 0 to 2 and the low-LO case
 written, code 3 missing), so the window rows had no value and the spec check ended in ERROR. In
 the run of 19df4c1 the same bench took at most 24 minutes. ``lo_window`` now has a 60-minute
-budget. No whole CI run has been made with it.
+budget.
+
+Gear's second-order rule damps a sinusoid, and at 24 GHz it damps it noticeably: at 1 ps the
+reference load reads 0.017 dB low, and at 2 ps the gain read 0.06 to 0.13 dB low. The
+trapezoidal rule does not damp. With ``.options method=trap`` and a 2 ps step (``signoff sim
+signoff/hoasmix.toml conversion --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on commit 70c932b,
+against the clean-clone run of 12c972b with gear at 1 ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Gear, 1 ps
+     - Trapezoidal, 2 ps
+   * - Gain at -30 dBm, tt / ss_cold / ss_hot / ff_cold / ff_hot
+     - -2.057 / -3.478 / -5.532 / -1.692 / -4.264 dB
+     - -2.056 / -3.484 / -5.525 / -1.692 / -4.263 dB
+   * - Gain at -6 dBm less small-signal gain, same corners
+     - -0.192 / -0.280 / -0.726 / -0.181 / -0.536 dB
+     - -0.193 / -0.261 / -0.729 / -0.181 / -0.538 dB
+   * - Gain at 0 dBm less small-signal gain, tt (``compress0``)
+     - -0.951 dB
+     - -0.954 dB
+   * - RF level at -6 dBm into the matched load
+     - -6.011 dBm
+     - -5.993 dBm
+   * - Hold common mode, window, t50, tt
+     - 0.21357 V, 15.479 ps, 13.444 ps
+     - 0.21357 V, 15.479 ps, 13.442 ps
+   * - Transistor gain of the model bench, tt / ff_cold
+     - -2.058 / -1.692 dB
+     - -2.057 / -1.692 dB
+   * - Window at codes 0 to 3, tt (``lo_window``, gear from the run of 19df4c1)
+     - 16.497 / 16.455 / 16.424 / 16.401 ps
+     - 16.501 / 16.459 / 16.428 / 16.404 ps
+
+Two reads depended on where the time points fall rather than on the waveform:
+
+* ``window.py`` took the window peak as the highest time point of min(G1, G2). With
+  near-sinusoidal gates that top is sharp, so at 2 ps it read 10 to 12 mV lower than at
+  1 ps, and at 1 ps it already varied by about 6 mV with the step. It now adds the
+  interpolated crossing of G1 and G2: 179.5 mV with gear at 1 ps and 179.4 mV with the
+  trapezoidal rule at 2 ps at tt, where the old read gave 169.7 mV.
+* ``fft_gain.py`` took the 24.1 GHz reference from the FFT of a linear interpolation of the
+  record, which loses 0.017 dB of it at 1 ps and 0.066 dB at 2 ps. It now fits the
+  reference sine on the time points: the 25 MHz IF gain at tt reads -2.330 dB from the gear
+  1 ps record and -2.329 dB from the trapezoidal 2 ps record, against -2.313 dB read the old
+  way.
+
+The zero-IF, 0 dBm, 25 MHz IF, model transistor, ``lo_window`` and ``trim_window`` benches
+now run the trapezoidal rule at a 2 ps step. Under the same load these runs take about half
+as long: 29 to 30 minutes for the conversion bench against 58 to 59, 28 against 71 for
+``compress0``, 18 against 30 for the model bench. The start-up, stress, ``lo_divide`` and
+noise benches keep gear.
+The clean-clone ``bash .ci/run`` of commit 70c932b took 4752 s (79 minutes) here, against
+146 minutes for 19df4c1, with the same rows open.

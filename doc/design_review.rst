@@ -474,8 +474,8 @@ otherwise.
    * - Z6
      - The window target and the peak budget disagree.
      - medium
-     - The window was widened to 16.4 ps at tt by 20 fF of interpolation. The peak is 170 mV at
-       tt but 145, 118 and 129 mV at ss_cold, ss_hot and ff_hot, the slow corners being where
+     - The window was widened to 16.4 ps at tt by 20 fF of interpolation. The peak is 179 mV at
+       tt but 152, 124 and 137 mV at ss_cold, ss_hot and ff_hot, the slow corners being where
        the amplitude loop runs out of range.
      - Row ``window_peak``.
    * - Z7

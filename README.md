@@ -32,7 +32,7 @@ their extraction; the coils are lumped models in the top level.
 
 ## Results
 
-The figures below come from one clean-clone `bash .ci/run` of commit 19df4c1 (the whole
+The figures below come from one clean-clone `bash .ci/run` of commit 70c932b (the whole
 `signoff run signoff/hoasmix.toml`, trim code 3). The switch core and its drivers are the
 capacitance-only extraction of the drawn core and every other block is its schematic
 ("extracted core"); the loop benches simulate their cell alone ("schematic"). Every zero-IF
@@ -44,16 +44,16 @@ to 61 uS that the model bench measures; at 100 and 500 uS the margin is 58.9 deg
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, zero IF, -30 dBm | at least -12 dB | -2.06 dB | -3.48 dB | -5.53 dB | -1.69 dB | -4.26 dB | extracted core |
-| Gain less the same read 15 ns earlier | -0.05 to +0.05 dB | -0.008 dB | -0.004 dB | +0.005 dB | +0.001 dB | -0.027 dB | extracted core |
-| Gain at -6 dBm less small-signal gain | -1 to +1 dB | -0.19 dB | -0.28 dB | -0.73 dB | -0.18 dB | -0.54 dB | extracted core |
-| 25 MHz IF gain, coherent FFT | at least -12 dB | -2.31 dB |  |  |  |  | extracted core |
+| Conversion gain, zero IF, -30 dBm | at least -12 dB | -2.06 dB | -3.48 dB | -5.52 dB | -1.69 dB | -4.26 dB | extracted core |
+| Gain less the same read 15 ns earlier | -0.05 to +0.05 dB | -0.009 dB | -0.004 dB | +0.005 dB | +0.001 dB | -0.027 dB | extracted core |
+| Gain at -6 dBm less small-signal gain | -1 to +1 dB | -0.19 dB | -0.26 dB | -0.73 dB | -0.18 dB | -0.54 dB | extracted core |
+| 25 MHz IF gain, coherent FFT | at least -12 dB | -2.33 dB |  |  |  |  | extracted core |
 | Offset, 30 mismatch samples, 3 sigma | 20 mV | 7.8 mV |  |  |  |  | extracted core |
-| Supply power | at most 30 mW | 6.49 mW |  |  |  |  | extracted core |
+| Supply power | at most 30 mW | 6.47 mW |  |  |  |  | extracted core |
 | Follower phase margin into 2 pF | at least 50 deg | 69.7 deg | 71.5 deg | 75.1 deg | 62.0 deg | 65.2 deg | schematic |
-| Start-up of the IF common mode | at most 200 ns | 105 ns | 132 ns | 141 ns | 71 ns | 75 ns | extracted core |
-| Model gain less transistor gain | -1 to +1 dB | +0.21 dB | +0.24 dB | +0.16 dB | +0.04 dB | -0.12 dB | extracted core |
-| Window peak over the turn-on level | at least 160 mV | 170 mV | 145 mV | 118 mV | 166 mV | 129 mV | extracted core |
+| Start-up of the IF common mode | at most 200 ns | 105 ns | 132 ns | 140 ns | 71 ns | 75 ns | extracted core |
+| Model gain less transistor gain | -1 to +1 dB | +0.21 dB | +0.25 dB | +0.15 dB | +0.04 dB | -0.12 dB | extracted core |
+| Window peak over the turn-on level | at least 160 mV | 179 mV | 152 mV | 124 mV | 178 mV | 137 mV | extracted core |
 | Conduction window | 2 to 15 ps | 16.4 ps | 16.3 ps | 14.5 ps | 18.2 ps | 19.8 ps | extracted core |
 | Hold pole | at least 160 MHz | 51 MHz | 62 MHz | 45 MHz | 49 MHz | 41 MHz | extracted core |
 | Hold common mode | -0.05 to 0.30 V | 0.214 V | 0.196 V | 0.197 V | 0.226 V | 0.223 V | extracted core |
@@ -61,7 +61,7 @@ to 61 uS that the model bench measures; at 100 and 500 uS the margin is 58.9 deg
 | Hold loop phase margin | at least 50 deg | 17.3 deg | 20.9 deg | 20.9 deg | 12.6 deg | 12.6 deg | schematic |
 | Noise figure, estimate (stretch) | at most 20 dB | 34.1 dB |  |  |  |  | extracted core |
 
-The gain spread over the corners is 3.84 dB against 4 dB, with the highest gain at ff_cold
+The gain spread over the corners is 3.83 dB against 4 dB, with the highest gain at ff_cold
 (1.32 V, -40 C). The window is wider than its row allows and the trim barely moves it, the
 window peak misses at ss_cold, ss_hot and ff_hot, the hold pole is 41 to 62 MHz, the hold loop
 has 12.6 to 20.9 degrees of margin at the window conductance it sees, and the stress row, read
@@ -99,16 +99,13 @@ bash .ci/run
 `make netlists`, the core layout with `make layout` and the model with `make model`, then
 runs `make check`, which is `python3 -m pytest -q tests` followed by `signoff run` on
 `signoff/hoasmix.toml` and `signoff/core.toml` side by side, and prints `signoff/pending`.
-A clean-clone run of commit 19df4c1 with an empty HOME took about 146 minutes on 8 cores,
-over the 7200 s that CI allows. Its `signoff run signoff/core.toml` ended SIGNOFF
-PASS and its top-level run SIGNOFF OPEN, with everything that failed on `signoff/pending`.
-The benches that read the conversion gain use a 1 ps step: a 2 ps step reads the gain 0.06 to 0.13 dB
-low, and a step that follows the truncation error (`trtol=2`, at most 5 ps) read the RF level
-and the gain up to 0.1 dB off (`doc/design_notes.rst`). Each zero-IF bench runs 130 ns at
--30 dBm and 240 ns at -6 or 0 dBm, because the loops settle only after about 75 ns at
-ff_cold. Since that run, the offset, power and core tracking benches take their step from
-the truncation error and the start-up bench runs twice for 250 ns instead of 300 ns; the
-figures above are those of the 19df4c1 run.
+A clean-clone run of commit 70c932b with an empty HOME took 4752 s (79 minutes) on 8 cores.
+Its `signoff run signoff/core.toml` ended SIGNOFF PASS and its top-level run SIGNOFF OPEN,
+with everything that failed on `signoff/pending`. The zero-IF, 0 dBm, 25 MHz IF, model and
+window benches use the trapezoidal rule at a 2 ps step, which reads the gain within 0.02 dB of
+gear's rule at 1 ps in half the time (`doc/design_notes.rst`). Each zero-IF bench runs 130 ns
+at -30 dBm and 240 ns at -6 or 0 dBm, because the loops settle only after about 75 ns at
+ff_cold.
 
 Other make targets, not run by CI: `make trim` picks the trim code at tt (target 12 ps) and
 writes `benches/trim.inc`, `make crossed` runs the shortest bench of each block at the

@@ -80,9 +80,9 @@ def lower_peak(time, first, second, start, stop):
     span_time, first_span = waves.clip(time, first, start, stop)
     second_span = waves.clip(time, second, start, stop)[1]
     difference = first_span - second_span
-    index = np.nonzero(difference[:-1] * difference[1:] < 0)[0]
-    fraction = difference[index] / (difference[index] - difference[index + 1])
-    at_crossings = first_span[index] + fraction * (first_span[index + 1] - first_span[index])
+    moments = np.concatenate((crossings(span_time, difference, 0.0, True),
+                              crossings(span_time, difference, 0.0, False)))
+    at_crossings = np.interp(moments, span_time, first_span)
     return float(np.max(np.concatenate((np.minimum(first_span, second_span), at_crossings))))
 
 
